@@ -1,0 +1,245 @@
+KUSL frontend: current source, converter, trees and reference
+.include ../spice/mtj.spice
+
+* read case: cell 6 is read; scrap and scrp are the screen pins
+.param rcell=10k scrap=0 scrp=0 opmode=0 acdec=0 acref=0
+.param t0=1n tedge=100p rsrc=200 tlag=150p
+
+* supply, sleep and bias
+vsup vdd 0 {vdd}
+vsleep sleep_drive 0 0
+rsleep sleep_drive sleep {rsrc}
+iib ibias 0 {ibias}
+
+* precharge controls fall tlag after each clock edge, the first at t0
+* With opmode = 1 both stay low, so an operating point sees the read state.
+vrst rst_drive 0 pulse({vdd*(1-opmode)} 0 {t0+tlag-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+ven en_drive 0 pulse({vdd*(1-opmode)} 0 {t0+tlag-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+rrst rst_drive rst {rsrc}
+ren en_drive en_b {rsrc}
+
+* address 6 (0110) and screen pins
+va3 a3_drive 0 0
+va2 a2_drive 0 {vdd}
+va1 a1_drive 0 {vdd}
+va0 a0_drive 0 0
+vscrap scrap_drive 0 {vdd*scrap}
+vscrp scrp_drive 0 {vdd*scrp}
+ra3 a3_drive a3 {rsrc}
+ra2 a2_drive a2 {rsrc}
+ra1 a1_drive a1 {rsrc}
+ra0 a0_drive a0 {rsrc}
+rscrap scrap_drive scr_ap {rsrc}
+rscrp scrp_drive scr_p {rsrc}
+
+* blocks under test
+xisrc vdd vddg sleep ibias vbp en_b tail 0 kusl_isrc
+xconv tail dec ref rst vddg 0 kusl_conv
+xadrv a3 a2 a1 a0 sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 vddg 0 kusl_adrv
+xtree dec ref rt bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
++ sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 vddg 0 kusl_tree
+xref dec rt rb sl scr_ap scr_p vddg 0 kusl_ref
+
+* cell under test on BL6, an AP cell beside it on BL7, P cells elsewhere
+xcell6 bl6 sl mtj r={rcell}
+xcell7 bl7 sl mtj state=1
+xcell0 bl0 sl mtj state=0
+xcell1 bl1 sl mtj state=0
+xcell2 bl2 sl mtj state=0
+xcell3 bl3 sl mtj state=0
+xcell4 bl4 sl mtj state=0
+xcell5 bl5 sl mtj state=0
+xcell8 bl8 sl mtj state=0
+xcell9 bl9 sl mtj state=0
+xcell10 bl10 sl mtj state=0
+xcell11 bl11 sl mtj state=0
+xcell12 bl12 sl mtj state=0
+xcell13 bl13 sl mtj state=0
+xcell14 bl14 sl mtj state=0
+xcell15 bl15 sl mtj state=0
+
+* reference junctions: two parallel/antiparallel pairs in series
+xref1p rt rm mtj state=0
+xref1a rt rm mtj state=1
+xref2p rm rb mtj state=0
+xref2a rm rb mtj state=1
+
+* StrongARM input gates
+xsap vddg dec vddg vddg sg13_lv_pmos w=4u l=0.26u ng=2
+xsan vddg ref vddg vddg sg13_lv_pmos w=4u l=0.26u ng=2
+
+* estimated wire loads, as in the tile
+cwdec dec 0 8f
+cwref ref 0 8f
+cwsel3 sel3 0 6f
+cwsel2 sel2 0 6f
+cwsel1 sel1 0 6f
+cwsel0 sel0 0 6f
+cwselb3 selb3 0 6f
+cwselb2 selb2 0 6f
+cwselb1 selb1 0 6f
+cwselb0 selb0 0 6f
+cwsl sl 0 12f
+
+* small-signal probes, open in the transients
+iacdec 0 dec dc 0 ac {acdec}
+iacref 0 ref dc 0 ac {acref}
+
+.control
+set noaskquit
+
+* read the eight screen cases and the two margins; positive means the right decision
+compose rlist values 7000 7000 10000 10000 5000 5000 4000 4000
+compose aplist values 0 1 0 1 0 0 0 0
+compose plist values 0 0 0 0 0 1 0 1
+compose bits values 1 0 1 1 0 1 0 0
+let vdecmax = 0
+let k = 0
+foreach name ap7k_normal_mv ap7k_screen_mv ap10k_normal_mv ap10k_screen_mv p5k_normal_mv p5k_screen_mv p4k_normal_mv p4k_screen_mv
+  let r = rlist[k]
+  let a = aplist[k]
+  let p = plist[k]
+  alterparam rcell = $&r
+  alterparam scrap = $&a
+  alterparam scrp = $&p
+  reset
+  tran 5p 2.4n
+  meas tran vdec find v(dec) at=2.1n
+  meas tran vref find v(ref) at=2.1n
+  meas tran vdd_g find v(vddg) at=2.1n
+  meas tran vmid find v(xisrc.mid) at=2.1n
+  meas tran vtl find v(tail) at=2.1n
+  meas tran vsupply find v(vdd) at=2.1n
+  let sgn = 2*bits[k] - 1
+  let mv = 1000*sgn*(vdec - vref)
+  echo $name = "$&mv"
+  if k eq 2
+    let ap = 1000*(vdec - vref)
+    echo margin_ap_mv = "$&ap"
+  end
+  if k eq 6
+    let pm = 1000*(vref - vdec)
+    echo margin_p_mv = "$&pm"
+  end
+  if k eq 3
+    let vds = 1000*(vdd_g - vmid)
+    let vdsall = 1000*(vdd_g - vtl)
+    echo vtail_ds_mv = "$&vds"
+    echo vtail_total_mv = "$&vdsall"
+    let hdr = 1000*(vsupply - vdd_g)
+    echo header_drop_mv = "$&hdr"
+  end
+  if vdec > vdecmax
+    let vdecmax = vdec
+  end
+  let k = k + 1
+end
+let vdecmv = 1000*vdecmax
+echo vdec_max_mv = "$&vdecmv"
+
+* second read of the 4 kOhm cell, one clock later, after MID has recharged
+alterparam rcell = 4000
+alterparam scrap = 0
+alterparam scrp = 0
+reset
+tran 5p 12.4n
+meas tran vdec2 find v(dec) at=12.1n
+meas tran vref2 find v(ref) at=12.1n
+let second = 1000*(vref2 - vdec2)
+echo margin_p_second_mv = "$&second"
+
+* loop gain at the AP-screen read: gm of pair and loads from two current injections
+* The cell is set equal to the AP-screen reference, so both halves carry I_EVAL/2 as at
+* the read's balance point; the gain then takes the 10 kOhm cell's path resistance.
+alterparam rcell = 8400
+alterparam scrap = 1
+alterparam scrp = 0
+alterparam opmode = 1
+alterparam acdec = 1
+alterparam acref = 0
+reset
+op
+let opdiff = 1000*(v(dec) - v(ref))
+echo balance_op_diff_mv = "$&opdiff"
+ac lin 1 1k 1k
+set first = $curplot
+let v1a = real(v(dec))
+let v2a = real(v(ref))
+let vta = real(v(tail))
+let i1a = real((v(bl6) - v(sl))/8400)
+let i2a = real((v(rt) - v(rb))/5714.3)
+alterparam acdec = 0
+alterparam acref = 1
+reset
+ac lin 1 1k 1k
+let v1b = real(v(dec))
+let v2b = real(v(ref))
+let vtb = real(v(tail))
+let i1b = real((v(bl6) - v(sl))/8400)
+let i2b = real((v(rt) - v(rb))/5714.3)
+let v1a = {$first}.v1a
+let v2a = {$first}.v2a
+let vta = {$first}.vta
+let i1a = {$first}.i1a
+let i2a = {$first}.i2a
+
+* solve each node: injection + gd (vt - own) + gc (vt - other) = current into its path
+let det1 = (vta - v1a)*(vtb - v2b) - (vta - v2a)*(vtb - v1b)
+let gd1 = ((i1a - 1)*(vtb - v2b) - (vta - v2a)*i1b)/det1
+let gc1 = ((vta - v1a)*i1b - (vtb - v1b)*(i1a - 1))/det1
+let det2 = (vta - v2a)*(vtb - v1b) - (vta - v1a)*(vtb - v2b)
+let gd2 = (i2a*(vtb - v1b) - (vta - v1a)*(i2b - 1))/det2
+let gc2 = ((vta - v2a)*(i2b - 1) - (vtb - v2b)*i2a)/det2
+let gc = (gc1 + gc2)/2
+let gd = (gd1 + gd2)/2
+let rhigh = v1a/i1a - 8400 + 10000
+let lg = gc*rhigh/(1 + gd*rhigh)
+echo loop_gain = "$&lg"
+let gcu = gc*1e6
+let gdu = gd*1e6
+echo gm_pair_us = "$&gcu"
+echo gm_load_us = "$&gdu"
+
+* balance at a cell equal to the reference, normal mode
+alterparam rcell = 5714.3
+alterparam scrap = 0
+reset
+op
+let icell = (v(bl6) - v(sl))/5714.3
+let iref = (v(rt) - v(rb))/5714.3
+let rpd = v(dec)/icell - 5714.3
+let rpr = v(ref)/iref - 5714.3
+let rpdiff = rpr - rpd
+echo rpath_dec_ohm = "$&rpd"
+echo rpath_ref_ohm = "$&rpr"
+echo rpath_diff_ohm = "$&rpdiff"
+let rtree = (v(dec) - v(bl6))/icell
+echo rtree_ohm = "$&rtree"
+let ieval = 1e6*(icell + iref)
+echo ieval_ua = "$&ieval"
+
+* C(REF) - C(DEC) from the admittance matrix at 500 MHz
+alterparam acdec = 1
+alterparam acref = 0
+reset
+ac lin 1 500meg 500meg
+set first = $curplot
+let z11 = v(dec)
+let z21 = v(ref)
+alterparam acdec = 0
+alterparam acref = 1
+reset
+ac lin 1 500meg 500meg
+let z12 = v(dec)
+let z22 = v(ref)
+let z11 = {$first}.z11
+let z21 = {$first}.z21
+let dz = z11*z22 - z12*z21
+let cdec = imag(z22/dz)/(2*pi*500e6)
+let cref = imag(z11/dz)/(2*pi*500e6)
+let cdiff = 1e15*(cref - cdec)
+let cdecf = 1e15*cdec
+echo cdiff_ff = "$&cdiff"
+echo cdec_ff = "$&cdecf"
+.endc
+.end

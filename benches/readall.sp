@@ -1,0 +1,21 @@
+KUSL readall: checkerboard and its complement
+.include tile_fixture.spice
+.include gray_address.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* checkerboard, bit = parity of the address
+alterparam bits=27030
+reset
+tran 10p 190n uic
+wrdata readall_27030.dat v(vdd) i(vsup) v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire) v(xtile.xcore.outp) v(xtile.xcore.outn)
+
+* its complement
+alterparam bits=38505
+reset
+tran 10p 190n uic
+wrdata readall_38505.dat v(vdd) i(vsup) v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire) v(xtile.xcore.outp) v(xtile.xcore.outn)
+.endc
+.end

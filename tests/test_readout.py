@@ -1,0 +1,231 @@
+"""Read checks on synthetic waveforms with known answers."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import readout  # noqa: E402
+
+VDD, TCLK, LEAD = 1.2, 10e-9, 20e-9
+STEP = 10e-12
+
+
+def gray(m):
+    return m ^ (m >> 1)
+
+
+def sequence(reads=17):
+    """Gray order with a lead-in of address 8, as the benches read."""
+    return [gray((n - 1) % 16) for n in range(reads)]
+
+
+def ramp(time, start, before, after, width=50e-12):
+    return before + (after - before) * np.clip((time - start) / width, 0, 1)
+
+
+def synthetic(table, addresses, delays=None, margins=None, wrong=(), silent=(), fire_at=1.1e-9, rd_start=0):
+    """Waveforms of one run: read n at LEAD + n TCLK, RD moving delay[n] after the edge, DEC-REF at FIRE set by
+    margin[n] in the right direction; reads in `wrong` decide the wrong way, reads in `silent` never fire."""
+    count = len(addresses)
+    delays = delays or [1.5e-9] * count
+    margins = margins or [0.08] * count
+    end = LEAD + count * TCLK
+    time = np.arange(0, end + STEP / 2, STEP)
+    clk, rd, fire = np.zeros_like(time), np.full_like(time, rd_start * VDD), np.zeros_like(time)
+    dec, ref = np.full_like(time, 0.25), np.full_like(time, 0.25)
+    outp, outn = np.zeros_like(time), np.zeros_like(time)
+    lines = [np.zeros_like(time) for _ in range(4)]
+    level = rd_start
+    for n, address in enumerate(addresses):
+        edge = LEAD + n * TCLK
+        cycle = (time >= edge - TCLK / 2) & (time < edge + TCLK / 2)
+        for k in range(4):
+            lines[k][cycle] = VDD * ((address >> k) & 1)
+        high = (time >= edge) & (time < edge + TCLK / 2)
+        clk[high] = VDD
+        decided = ((table >> address) & 1) ^ (n in wrong)
+        if n in silent:
+            continue
+        firing = edge + fire_at
+        fired = (time >= firing) & (time < edge + TCLK / 2)
+        fire[fired] = VDD
+        sign = 1 if decided else -1
+        settle = (time >= edge) & (time < edge + TCLK / 2)
+        dec[settle] = 0.25 + sign * margins[n] / 2
+        ref[settle] = 0.25 - sign * margins[n] / 2
+        (outp if decided else outn)[fired] = VDD
+        if decided != level:
+            crossing = edge + delays[n]
+            after = time >= crossing - 25e-12
+            rd[after] = ramp(time[after], crossing - 25e-12, level * VDD, decided * VDD)
+            level = decided
+    return {"time": time, "v(clk)": clk, "v(rd)": rd, "v(xtile.fire)": fire, "v(xtile.dec)": dec, "v(xtile.ref)": ref,
+            "v(xtile.xcore.outp)": outp, "v(xtile.xcore.outn)": outn, "v(sleep)": np.zeros_like(time),
+            "v(scr_ap)": np.zeros_like(time), "v(scr_p)": np.zeros_like(time),
+            **{f"v(a{k})": lines[k] for k in range(4)}}
+
+
+def write(folder, name, data):
+    names = list(data)
+    rows = np.column_stack([data[name] for name in names])
+    with open(os.path.join(folder, name), "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, rows, fmt="%.9e")
+
+
+def test_crossing_interpolates_and_keeps_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 1.0, 0.0, 1.0])
+    assert readout.crossings(time, wave, 0.25, +1) == pytest.approx([0.25, 2.25])
+    assert readout.crossings(time, wave, 0.25, -1) == pytest.approx([1.75])
+
+
+def test_readall_known_answer(tmp_path):
+    for table in (0x6996, 0x9669):
+        write(tmp_path, f"readall_{table}.dat", synthetic(table, sequence()))
+    figures = readout.readall(str(tmp_path), VDD, TCLK)
+    assert figures["bits_ok"] == 32
+    assert figures["delay_ns"] == pytest.approx(1.5, abs=0.02)
+    assert figures["margin_mv"] == pytest.approx(80, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [(0.9e-9, 1.8e-9), (1.8e-9, 0.9e-9)])
+def test_readall_takes_the_worst_delay_and_margin_in_either_order(tmp_path, order):
+    delays = [1.0e-9] * 17
+    margins = [0.1] * 17
+    delays[3], delays[9] = order
+    margins[3], margins[9] = (0.06, 0.12) if order[0] < order[1] else (0.12, 0.06)
+    write(tmp_path, "readall_27030.dat", synthetic(0x6996, sequence(), delays, margins))
+    write(tmp_path, "readall_38505.dat", synthetic(0x9669, sequence()))
+    figures = readout.readall(str(tmp_path), VDD, TCLK)
+    assert figures["delay_ns"] == pytest.approx(1.8, abs=0.02)
+    assert figures["margin_mv"] == pytest.approx(60, abs=0.5)
+
+
+def test_a_wrong_decision_and_a_read_that_never_fires_are_not_counted(tmp_path):
+    write(tmp_path, "readall_27030.dat", synthetic(0x6996, sequence(), wrong={4}))
+    write(tmp_path, "readall_38505.dat", synthetic(0x9669, sequence(), silent={7}))
+    figures = readout.readall(str(tmp_path), VDD, TCLK)
+    # Each bad read fails, and so does the read after it, which then finds RD already at its value.
+    assert figures["bits_ok"] == 28
+    assert math.isnan(figures["margin_mv"])
+
+
+def test_a_reversed_address_bus_is_caught_by_the_address_tables(tmp_path):
+    # Cell i answers at address reverse(i): bit = A0 then reads A3 of the real address.
+    def reverse(address):
+        return int(f"{address:04b}"[::-1], 2)
+    tables = (0xAAAA, 0xCCCC, 0xF0F0, 0xFF00)
+    for table in tables:
+        stored = sum(((table >> reverse(address)) & 1) << address for address in range(16))
+        write(tmp_path, f"addrmap_{table}.dat", synthetic(stored, sequence()))
+    figures = readout.BENCHES["addrmap"](str(tmp_path), VDD, TCLK)
+    assert figures["bits_ok"] < 64
+    # The checkerboard cannot see it: parity does not change when address bits are reordered.
+    for table in (0x6996, 0x9669):
+        stored = sum(((table >> reverse(address)) & 1) << address for address in range(16))
+        assert stored == table
+
+
+def test_readall_refuses_a_sequence_that_does_not_move_rd(tmp_path):
+    for table in (0x6996, 0x9669):
+        write(tmp_path, f"readall_{table}.dat", synthetic(table, [8] + list(range(16))))
+    with pytest.raises(readout.BenchError, match="does not move RD"):
+        readout.readall(str(tmp_path), VDD, TCLK)
+
+
+def test_missing_and_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(readout.BenchError, match="no readall"):
+        readout.readall(str(tmp_path), VDD, TCLK)
+    write(tmp_path, "readall_27030.dat", synthetic(0x6996, sequence()))
+    with pytest.raises(readout.BenchError, match="expected the tables"):
+        readout.readall(str(tmp_path), VDD, TCLK)
+    path = tmp_path / "readall_38505.dat"
+    path.write_text("time v(clk)\n0 0\n1e-9 garbage\n")
+    with pytest.raises(readout.BenchError, match="unreadable"):
+        readout.readall(str(tmp_path), VDD, TCLK)
+
+
+def test_energy_integrates_the_supply_per_read(tmp_path):
+    data = synthetic(0x6996, sequence())
+    data["v(vdd)"] = np.full_like(data["time"], VDD)
+    data["i(vsup)"] = np.full_like(data["time"], -50e-6)  # 50 uA out of the source: 0.6 pJ in 10 ns
+    write(tmp_path, "readall_27030.dat", data)
+    figures = readout.energy(str(tmp_path), VDD, TCLK)
+    assert figures["energy_pj"] == pytest.approx(0.6, rel=0.01)
+    data["i(vsup)"] = -data["i(vsup)"]
+    write(tmp_path, "readall_27030.dat", data)
+    with pytest.raises(readout.BenchError, match="sign"):
+        readout.energy(str(tmp_path), VDD, TCLK)
+
+
+def screen_run(decisions):
+    """Reads of the screen bench: lead-in, then each cell normal and screened, deciding as given."""
+    plan = [(0, 0, 0), (5, 0, 0), (5, 1, 0), (10, 0, 0), (10, 1, 0), (3, 0, 0), (3, 0, 1), (12, 0, 0), (12, 0, 1)]
+    table = 0
+    for n, (address, _, _) in enumerate(plan):
+        table |= decisions[n] << address if n else 0
+    addresses = [address for address, _, _ in plan]
+    # Decisions differ per read of the same address, so build per read with `wrong`.
+    wrong = {n for n, (address, _, _) in enumerate(plan) if n and ((table >> address) & 1) != decisions[n]}
+    data = synthetic(table, addresses, wrong=wrong)
+    for n, (_, on_ap, on_p) in enumerate(plan):
+        edge = LEAD + n * TCLK
+        cycle = (data["time"] >= edge - TCLK / 2) & (data["time"] < edge + TCLK / 2)
+        data["v(scr_ap)"][cycle] = VDD * on_ap
+        data["v(scr_p)"][cycle] = VDD * on_p
+    return data
+
+
+def test_screen_flags_weak_cells_and_passes_good_ones(tmp_path):
+    write(tmp_path, "screen.dat", screen_run([0, 1, 0, 1, 1, 0, 1, 0, 0]))
+    figures = readout.screen(str(tmp_path), VDD, TCLK)
+    assert (figures["ap7k_flagged"], figures["ap10k_passes"], figures["p5k_flagged"], figures["p4k_passes"]) == (1, 1, 1, 1)
+
+
+def test_screen_misses_are_reported_as_zero(tmp_path):
+    # The weak AP cell escapes its screen; the good P cell is wrongly flagged.
+    write(tmp_path, "screen.dat", screen_run([0, 1, 1, 1, 1, 0, 1, 0, 1]))
+    figures = readout.screen(str(tmp_path), VDD, TCLK)
+    assert (figures["ap7k_flagged"], figures["ap10k_passes"], figures["p5k_flagged"], figures["p4k_passes"]) == (0, 1, 1, 0)
+
+
+def wake_run(first_edge, right, kind):
+    """One wake run: SLEEP falls at 2 ns, CLK first rises first_edge later; the read is right or not."""
+    table = 1 if kind == "ap" else 0
+    global LEAD
+    saved, LEAD = LEAD, 2e-9 + first_edge
+    try:
+        data = synthetic(table, [0, 0], wrong=set() if right else {0}, margins=[0.08, 0.08])
+    finally:
+        LEAD = saved
+    data["v(sleep)"] = np.where(data["time"] < 2e-9, VDD, 0.0)
+    return data
+
+
+def test_wake_needs_three_right_grid_steps(tmp_path):
+    pattern = {1000: False, 1500: True, 2000: False, 2500: True, 3000: True, 3500: True, 4000: True}
+    for picoseconds, right in pattern.items():
+        write(tmp_path, f"wake_ap_{picoseconds}.dat", wake_run(picoseconds * 1e-12, right, "ap"))
+        write(tmp_path, f"wake_p_{picoseconds}.dat", wake_run(picoseconds * 1e-12, True, "p"))
+    figures = readout.wake(str(tmp_path), VDD, TCLK)
+    assert figures["first_edge_ns"] == pytest.approx(2.5)
+    # SLEEP 50% to RD 50%: first edge 2.5 ns plus the 1.5 ns read.
+    assert figures["wake_ns"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_wake_fails_when_a_grid_point_lacks_its_p_run(tmp_path):
+    write(tmp_path, "wake_ap_1000.dat", wake_run(1e-9, True, "ap"))
+    with pytest.raises(readout.BenchError, match="missing"):
+        readout.wake(str(tmp_path), VDD, TCLK)
+
+
+def test_main_prints_an_error_and_fails_without_waveforms(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TCLK", "1e-8")
+    assert readout.main(["readall", "--dir", str(tmp_path)]) == 1
+    assert "Error: readall" in capsys.readouterr().out
