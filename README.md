@@ -23,6 +23,29 @@ bit 1) with the oxide-thickness and radius spread of the specification (`spice/m
  CLK ─► kusl_timing: RST (precharge), EN_B (current source), FIRE (replica-timed), CLR (power-up clear)
 ```
 
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with the packages in
+`requirements.txt`, and `signoff`, the sign-off command installed on the design machines. Only a
+`signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
+on the list of open items in `signoff/pending`.
+
+Run the whole tile reading all sixteen cells in both states at typical, and print its figures:
+
+    make sim-readall
+
+Pass the tests (unit tests, then the whole sign-off over every corner, as CI runs it):
+
+    make test
+
+`make sim-BENCH CORNER=ss_cold` runs any bench of `signoff/kusl.toml` at one corner.
+
+## Design
+
 A read takes one clock cycle (tclk = 10 ns). While CLK is low, DEC and REF are held at VSS and the
 StrongARM is reset. When CLK rises, about 40 uA flows into the converter, which turns the difference
 between the selected cell and the reference into DEC - REF (positive for an antiparallel cell). A
@@ -44,26 +67,64 @@ The leaf cells are xschem schematics in `xschem/`. `spice/kusl_core.spice` joins
 and `spice/kusl_tile.spice` adds the 16 cell MTJs, the 4 reference MTJs, the flip-flop and the
 estimated wire loads. The tile's pins are VDD VSS SLEEP IBIAS CLK A3..A0 SCR_AP SCR_P RD Q.
 
-## Results
+### Tile pins
 
-RESULTS_TABLE
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| SLEEP | in | 1 shuts the header: VDDG collapses, RD and Q are not valid |
+| IBIAS | bias | the system sinks 10 uA from it while awake, 0 in sleep |
+| CLK | in | read clock, tclk = 10 ns; held low in sleep |
+| A3..A0 | in | address; change only while CLK is low, at least 2 ns before the rising edge |
+| SCR_AP | in | 1 raises the reference to about 8.4 kOhm (antiparallel screen) |
+| SCR_P | in | 1 lowers the reference to about 4.5 kOhm (parallel screen) |
+| RD | out | read data, written by every read about 1.5 ns after the rising edge (2.1 ns at ss_cold) |
+| Q | out | RD registered on the next rising edge |
 
-## Use
+After SLEEP falls, CLR holds RD at 0 until the first read fires, and the first rising edge may come
+3 ns after release (the wake bench's grid). A cell reads 1 in normal mode above the 5.71 kOhm reference.
+In antiparallel-screen mode a cell that reads 0 is marginal, and in parallel-screen mode a cell that reads 1 is.
+Both screen pins high is not a use; the tile then reads against about 6 kOhm and nothing is harmed.
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the sign-off command installed on the design machines. Only a
-`signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
-on the list of open items in `signoff/pending`.
+### Schematic conventions
 
-Run the whole tile reading all sixteen cells in both states at typical, and print its figures:
+Every device carries a short note of the reason for its size. Junction areas and perimeters come from
+the kit's own geometry parameters, which its sg13_lv models compute from w and ng when as and ad are
+left at 0. The tile puts estimated wire loads (the kit's cparasitic, which follows the capacitance
+corner) on DEC and REF (8 fF each, routed as a pair), the select lines (6 fF each), the cells' source
+line (12 fF), CLK (10 fF), FIRE (4 fF) and RD (3 fF). Once the core is drawn these estimates leave the
+tile and the extracted netlist takes their place.
 
-    make sim-readall
+### Benches
 
-Pass the tests (unit tests, then the whole sign-off over every corner, as CI runs it):
+| bench | what it shows | rows |
+|---|---|---|
+| readall | the checkerboard and its complement in Gray order, after a lead-in, so that every read moves RD; a read counts only if the StrongARM decides right and RD crosses to that value within its own cycle | read_all_typical, read_all, read_delay, sensing_margin |
+| addrmap | four tables, bit = A0, A1, A2 and A3, every value checked: a swapped or reversed address line fails | read_address_tables |
+| screen | 7 kOhm and 10 kOhm AP cells, 5 kOhm and 4 kOhm P cells, each read normally and in its screen mode | screen_* |
+| wake | the first edge stepped from 1 to 13 ns after release on a 0.5 ns grid; an AP cell must set RD and a P cell must reset the latch with REF - DEC of 50 mV or more, there and at the next two steps | wake_time |
+| energy | energy from VDD over the 32 reads of readall, bias included | energy_per_read |
+| standby | supply current asleep, averaged over the last 0.5 us of a 2 us transient | standby_current |
+| offset | the StrongARM alone, fed through 5 kOhm at 0.25 V common mode and loaded by kusl_sr and the flip-flop, offset found by bisection; 30 fixed-seed samples | latch_offset_sigma |
+| frontend | current source, converter, trees and reference with their loads: margins, loop gain at the AP-screen balance point, C(REF) - C(DEC) from the 2x2 admittance at 500 MHz | converter_loop_gain, reference_balance |
+| timing, latch | block benches of kusl_timing and of kusl_sa with kusl_sr; no row uses them | none |
 
-    make test
+The read checks are in `benches/readout.py`, which the tile benches run on their waveforms; its tests
+are in `tests/`. Inputs reach the tile through 200 Ohm with 100 ps edges, the bias sink is off in
+sleep, and every tile run starts with all nodes at 0 V, as after a long sleep.
 
-`make sim-BENCH CORNER=ss_cold` runs any bench of `signoff/kusl.toml` at one corner.
+### Block results
+
+These come from the block benches, run one corner at a time with `make sim-BENCH CORNER=C` on the
+schematics (2026-12-22); sign-off does not run them.
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| FIRE after the CLK edge, ns (timing) | 1.07 | 1.33 | 1.12 | 1.12 | 1.15 |
+| StrongARM decision, ns (latch) | 0.22 | 0.34 | 0.16 | 0.24 | 0.30 |
+| FIRE_B to RD, ns (latch) | 0.41 | 0.67 | 0.29 | 0.48 | 0.55 |
+| current-source V_DS, mV (frontend) | 248 | 171 | 334 | 223 | 179 |
+| header drop at FIRE, mV (frontend) | 13.9 | 14.1 | 12.6 | 13.9 | 13.7 |
 
 ## Documents
 

@@ -42,3 +42,40 @@ Fix: an NMOS gate capacitor in place of the MIM capacitor, and a trip point near
 
 **FIRE_B lagged FIRE by 0.09-0.12 ns.** FIRE_B had one more inverter. Fix: a smaller FIRE inverter
 and a stronger FIRE_B stage. The gap is now 6-22 ps with FIRE leading, so a margin taken at FIRE is slightly pessimistic.
+
+**Wake took 11.8 ns at tt.** wake bench. The charge reservoir of the current source was refilled only
+through the 40 uA mirror, which took about 9 ns after VDDG came up, so the first reads had too little
+margin: the P cell's REF - DEC stayed under 50 mV until the first edge came 10 ns after release.
+Fix: a 2 um PMOS (MPRE) refills the reservoir to VDDG while EN_B is high. The first edge can now come
+3 ns after release and wake_time is 6.8 ns at tt; the second read of a pair no longer loses margin either.
+
+## StrongARM and SR latch (kusl_sa, kusl_sr)
+
+**SR path 0.72 ns at ss_cold.** latch bench, first topology, SR part 0.45 ns. The set went through four
+gates, one of them a fall through three NMOS in series, and the skewed gate's NMOS was weak.
+Fix: RD is a NAND copy of the latch node, so a set reaches RD in two gates; the reset pull-up was
+made wider; the skewed gates became NAND2 gates gated by CLR. RD delay 0.58 ns, later 0.67 ns after the offset fix below.
+
+**Wider cross-coupled NMOS did not lower the common-mode plateau.** At 2-3 um the plateau at ss_cold
+moved from 0.547 V to 0.515 V only, as the NMOS threshold sets it, and every edge got slower. Rejected.
+
+**Offset 7.6 mV sigma, over the 6 mV budget of the StrongARM.** offset bench, 30 samples. Turning
+mismatch off device by device (the kit's mm_ok = 0, in a side harness) gave: input pair 4.0 mV, cross
+PMOS 3.9, cross NMOS 2.6, SR latch and flip-flop load 1.3, resets 0.4. The kit's length mismatch
+(2 nm per device, which fingers do not reduce) weighs on L = 0.13 um devices, and the input pair's high
+overdrive at 0.25 V common mode gives little gain ahead of the cross pair. A longer cross PMOS did not
+help and slowed the decision. Fix: input pair 5 um at L = 0.26 um, cross PMOS 4 um, cross NMOS at
+L = 0.2 um, tail 3 um. Result: 5.89 mV sigma, with the RD delay 0.67 ns at ss_cold.
+
+**SR latch and RD over their 0.3 ns budget at ss_cold.** latch bench: 0.335 ns, with the StrongARM at
+0.335 ns against its 0.4 ns, so the pair stays inside 0.7 ns. The skewed gate, with its high switching
+point, takes most of the time. Open as a budget item; the read_delay row is met at every corner.
+
+## Benches
+
+**Per-read polarity taken from the cycle number.** latch bench. Odd cycles were assumed positive,
+which broke once the sequence changed. Fix: separate lists of positive and negative cycles, and a
+check that each measured delay is under 2 ns.
+
+**Measures found no crossing.** Two block benches. ngspice reads `>` and `<` inside `let` as output
+redirection, and unsaved vectors cannot be measured. Fix: `gt` and `lt`, and every measured vector saved.
