@@ -25,7 +25,38 @@ bit 1) with the oxide-thickness and radius spread of the specification (`spice/m
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification's locked limits, and the project's own rows below them, as measured by
+`signoff run signoff/kusl.toml` in CI's `make test` on 2026-12-22 (verdict SIGNOFF OPEN). Every figure
+comes from the schematic netlists with estimated wire loads: the core is not drawn yet, so the rows that
+the specification states after extraction are still to be judged on the extracted core. Empty cells are
+corners at which the row is not stated; latch_offset_sigma is the sigma of 30 fixed-seed
+samples at tt. Pending rows are listed in `signoff/pending`.
+`python3 docs/results.py` writes this table from a run's `spec/values.csv`.
+
+| row | limit | unit | tt | ss_cold | ff_hot | sf_hot | fs_cold | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|
+| read_all_typical | ≥ 32 | bits | 32 |  |  |  |  | schematic | met |
+| read_all | ≥ 32 | bits | 32 | 32 | 32 | 32 | 32 | schematic | met |
+| read_delay | ≤ 2.5 | ns | 1.518 | 2.097 | 1.413 | 1.702 | 1.764 | schematic | met |
+| sensing_margin | ≥ 50 | mV | 107.2 | 87.05 | 142.2 | 97.68 | 84.02 | schematic | met |
+| latch_offset_sigma | ≤ 10 | mV | 5.892 |  |  |  |  | schematic | met |
+| wake_time | ≤ 15 | ns | 6.819 | 7.137 | 7.132 | 6.973 | 6.737 | schematic | met |
+| energy_per_read | ≤ 1.5 | pJ | 0.9999 |  |  |  |  | schematic | met |
+| standby_current | ≤ 50 | nA |  |  | 21.18 |  |  | schematic | met |
+| screen_ap_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | schematic | met |
+| screen_ap_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | schematic | met |
+| screen_p_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | schematic | met |
+| screen_p_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | schematic | met |
+| model_margin_agreement | ≤ 15 | % |  |  |  |  |  |  | pending: not built |
+| model_fail_rate | ≤ 10 | % |  |  |  |  |  |  | stretch, not run |
+| scan_bench | ≤ 0 |  |  |  |  |  |  |  | pending: not built |
+| scan_reset | ≤ 0 |  |  |  |  |  |  |  | pending: not built |
+| scan_routed | ≤ 0 |  |  |  |  |  |  |  | pending: not built |
+| scan_setup_slack | ≥ 0 | ns |  |  |  |  |  |  | pending: not built |
+| scan_hold_slack | ≥ 0 | ns |  |  |  |  |  |  | pending: not built |
+| read_address_tables | ≥ 64 | bits | 64 |  |  |  |  | schematic | met |
+| converter_loop_gain | ≤ 0.9 |  | 0.7343 | 0.8086 | 0.7004 | 0.7275 | 0.789 | schematic | met |
+| reference_balance | ≥ -5 and ≤ 5 | fF | -1.359 | -1.947 | -1.255 | -1.973 | -1.558 | schematic | met |
 
 ## Use
 
@@ -82,7 +113,7 @@ estimated wire loads. The tile's pins are VDD VSS SLEEP IBIAS CLK A3..A0 SCR_AP 
 | Q | out | RD registered on the next rising edge |
 
 After SLEEP falls, CLR holds RD at 0 until the first read fires, and the first rising edge may come
-3 ns after release (the wake bench's grid). A cell reads 1 in normal mode above the 5.71 kOhm reference.
+3 to 3.5 ns after release, depending on the corner (the wake bench's grid). A cell reads 1 in normal mode above the 5.71 kOhm reference.
 In antiparallel-screen mode a cell that reads 0 is marginal, and in parallel-screen mode a cell that reads 1 is.
 Both screen pins high is not a use; the tile then reads against about 6 kOhm and nothing is harmed.
 
@@ -115,16 +146,20 @@ sleep, and every tile run starts with all nodes at 0 V, as after a long sleep.
 
 ### Block results
 
-These come from the block benches, run one corner at a time with `make sim-BENCH CORNER=C` on the
-schematics (2026-12-22); sign-off does not run them.
+The timing and latch rows come from those block benches, run one corner at a time with
+`make sim-BENCH CORNER=C` on the schematics (2026-12-22), which sign-off does not run. The frontend rows
+come from the frontend bench in the same CI run as the table above.
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
 | FIRE after the CLK edge, ns (timing) | 1.07 | 1.33 | 1.12 | 1.12 | 1.15 |
 | StrongARM decision, ns (latch) | 0.22 | 0.34 | 0.16 | 0.24 | 0.30 |
 | FIRE_B to RD, ns (latch) | 0.41 | 0.67 | 0.29 | 0.48 | 0.55 |
-| current-source V_DS, mV (frontend) | 248 | 171 | 334 | 223 | 179 |
-| header drop at FIRE, mV (frontend) | 13.9 | 14.1 | 12.6 | 13.9 | 13.7 |
+| current-source V_DS, mV (frontend) | 244 | 168 | 327 | 219 | 176 |
+| header drop at FIRE, mV (frontend) | 13.9 | 14.1 | 12.6 | 13.9 | 13.6 |
+| DEC to VSS outside the cell (tree, bypass copy), Ohm (frontend) | 913 | 1289 | 842 | 1330 | 1060 |
+| AP margin at 1.1 ns, mV (frontend) | 146 | 101 | 193 | 121 | 109 |
+| P margin at 1.1 ns, mV (frontend) | 102 | 75 | 132 | 89 | 78 |
 
 ## Documents
 
