@@ -148,9 +148,9 @@ meas tran vref2 find v(ref) at=12.1n
 let second = 1000*(vref2 - vdec2)
 echo margin_p_second_mv = "$&second"
 
-* loop gain at the AP-screen read: gm of pair and loads from two current injections
-* The cell is set equal to the AP-screen reference, so both halves carry I_EVAL/2 as at
-* the read's balance point; the gain then takes the 10 kOhm cell's path resistance.
+* responses to 1 A into DEC and into REF at the AP-screen read's balance point
+* The cell is set equal to the AP-screen reference, so both halves carry I_EVAL/2; the
+* post script solves them for the pair and load gm and takes the 10 kOhm cell's path.
 alterparam rcell = 8400
 alterparam scrap = 1
 alterparam scrp = 0
@@ -162,43 +162,30 @@ op
 let opdiff = 1000*(v(dec) - v(ref))
 echo balance_op_diff_mv = "$&opdiff"
 ac lin 1 1k 1k
-set first = $curplot
-let v1a = real(v(dec))
-let v2a = real(v(ref))
-let vta = real(v(tail))
-let i1a = real((v(bl6) - v(sl))/8400)
-let i2a = real((v(rt) - v(rb))/5714.3)
+let vdec = real(v(dec))
+let vref = real(v(ref))
+let vtail = real(v(tail))
+let idec = real((v(bl6) - v(sl))/8400)
+let iref = real((v(rt) - v(rb))/5714.3)
+echo inj_dec_vdec = "$&vdec"
+echo inj_dec_vref = "$&vref"
+echo inj_dec_vtail = "$&vtail"
+echo inj_dec_idec = "$&idec"
+echo inj_dec_iref = "$&iref"
 alterparam acdec = 0
 alterparam acref = 1
 reset
 ac lin 1 1k 1k
-let v1b = real(v(dec))
-let v2b = real(v(ref))
-let vtb = real(v(tail))
-let i1b = real((v(bl6) - v(sl))/8400)
-let i2b = real((v(rt) - v(rb))/5714.3)
-let v1a = {$first}.v1a
-let v2a = {$first}.v2a
-let vta = {$first}.vta
-let i1a = {$first}.i1a
-let i2a = {$first}.i2a
-
-* solve each node: injection + gd (vt - own) + gc (vt - other) = current into its path
-let det1 = (vta - v1a)*(vtb - v2b) - (vta - v2a)*(vtb - v1b)
-let gd1 = ((i1a - 1)*(vtb - v2b) - (vta - v2a)*i1b)/det1
-let gc1 = ((vta - v1a)*i1b - (vtb - v1b)*(i1a - 1))/det1
-let det2 = (vta - v2a)*(vtb - v1b) - (vta - v1a)*(vtb - v2b)
-let gd2 = (i2a*(vtb - v1b) - (vta - v1a)*(i2b - 1))/det2
-let gc2 = ((vta - v2a)*(i2b - 1) - (vtb - v2b)*i2a)/det2
-let gc = (gc1 + gc2)/2
-let gd = (gd1 + gd2)/2
-let rhigh = v1a/i1a - 8400 + 10000
-let lg = gc*rhigh/(1 + gd*rhigh)
-echo loop_gain = "$&lg"
-let gcu = gc*1e6
-let gdu = gd*1e6
-echo gm_pair_us = "$&gcu"
-echo gm_load_us = "$&gdu"
+let vdec = real(v(dec))
+let vref = real(v(ref))
+let vtail = real(v(tail))
+let idec = real((v(bl6) - v(sl))/8400)
+let iref = real((v(rt) - v(rb))/5714.3)
+echo inj_ref_vdec = "$&vdec"
+echo inj_ref_vref = "$&vref"
+echo inj_ref_vtail = "$&vtail"
+echo inj_ref_idec = "$&idec"
+echo inj_ref_iref = "$&iref"
 
 * balance at a cell equal to the reference, normal mode
 alterparam rcell = 5714.3
@@ -218,28 +205,30 @@ echo rtree_ohm = "$&rtree"
 let ieval = 1e6*(icell + iref)
 echo ieval_ua = "$&ieval"
 
-* C(REF) - C(DEC) from the admittance matrix at 500 MHz
+* impedance matrix of DEC and REF at 500 MHz, for the post script's C(REF) - C(DEC)
 alterparam acdec = 1
 alterparam acref = 0
 reset
 ac lin 1 500meg 500meg
-set first = $curplot
-let z11 = v(dec)
-let z21 = v(ref)
+let z11_re = real(v(dec))
+let z11_im = imag(v(dec))
+let z21_re = real(v(ref))
+let z21_im = imag(v(ref))
+echo z11_re = "$&z11_re"
+echo z11_im = "$&z11_im"
+echo z21_re = "$&z21_re"
+echo z21_im = "$&z21_im"
 alterparam acdec = 0
 alterparam acref = 1
 reset
 ac lin 1 500meg 500meg
-let z12 = v(dec)
-let z22 = v(ref)
-let z11 = {$first}.z11
-let z21 = {$first}.z21
-let dz = z11*z22 - z12*z21
-let cdec = imag(z22/dz)/(2*pi*500e6)
-let cref = imag(z11/dz)/(2*pi*500e6)
-let cdiff = 1e15*(cref - cdec)
-let cdecf = 1e15*cdec
-echo cdiff_ff = "$&cdiff"
-echo cdec_ff = "$&cdecf"
+let z12_re = real(v(dec))
+let z12_im = imag(v(dec))
+let z22_re = real(v(ref))
+let z22_im = imag(v(ref))
+echo z12_re = "$&z12_re"
+echo z12_im = "$&z12_im"
+echo z22_re = "$&z22_re"
+echo z22_im = "$&z22_im"
 .endc
 .end

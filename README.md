@@ -140,8 +140,10 @@ tile and the extracted netlist takes their place.
 | frontend | current source, converter, trees and reference with their loads: margins, loop gain at the AP-screen balance point, C(REF) - C(DEC) from the 2x2 admittance at 500 MHz | converter_loop_gain, reference_balance |
 | timing, latch | block benches of kusl_timing and of kusl_sa with kusl_sr; no row uses them | none |
 
-The read checks are in `benches/readout.py`, which the tile benches run on their waveforms; its tests
-are in `tests/`. Inputs reach the tile through 200 Ohm with 100 ps edges, the bias sink is off in
+The read checks are in `benches/readout.py`, which the tile benches run on their waveforms, and the
+frontend bench's loop gain and capacitances are solved in `benches/smallsignal.py` from the values its
+deck prints. Their tests, and a test of the offset bench's bisection against a stand-in latch of known
+offset, are in `tests/`. Inputs reach the tile through 200 Ohm with 100 ps edges, the bias sink is off in
 sleep, and every tile run starts with all nodes at 0 V, as after a long sleep.
 
 ### Block results
