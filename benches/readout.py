@@ -10,9 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-
-class BenchError(Exception):
-    """The waveforms cannot give the figure: a missing or garbled file, or a read that never happened."""
+from printout import BenchError, report
 
 
 # Waveform files
@@ -298,15 +296,12 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     print(f"readout: {args.bench} in {args.dir}", file=sys.stderr)
-    try:
+
+    def compute():
         vdd, tclk = _vdd_tclk()
-        figures = BENCHES[args.bench](args.dir, vdd, tclk)
-    except BenchError as error:
-        print(f"Error: {args.bench}: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return BENCHES[args.bench](args.dir, vdd, tclk)
+
+    return report(args.bench, compute)
 
 
 if __name__ == "__main__":

@@ -8,9 +8,7 @@ import sys
 
 import numpy as np
 
-
-class BenchError(Exception):
-    """The log lacks a value, or the values admit no solution."""
+from printout import BenchError, report
 
 
 # The AP-screen read: the cell is set to the AP-screen reference for the operating point, and the gain
@@ -81,17 +79,14 @@ def main(argv=None):
     parser.add_argument("--log", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
     args = parser.parse_args(argv)
     print(f"smallsignal: reading {args.log}", file=sys.stderr)
-    try:
+
+    def compute():
         if not os.path.isfile(args.log):
             raise BenchError(f"no log {args.log}")
         with open(args.log, errors="replace") as stream:
-            result = figures(values(stream.read()))
-    except BenchError as error:
-        print(f"Error: frontend: {error}")
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+            return figures(values(stream.read()))
+
+    return report("frontend", compute)
 
 
 if __name__ == "__main__":
