@@ -109,9 +109,11 @@ def reads(data, table, vdd, tclk, least=2):
             break
         address = sum((value_at(time, line, edge) > half) << k for k, line in enumerate(address_lines))
         read = Read(index, edge, address, bit(table, address))
-        window = (time >= edge) & (time < end)
-        won = [bool(np.any(out[window] > half)) for out in (outp, outn)]
-        read.decided = {(True, False): 1, (False, True): 0}.get(tuple(won))
+        # Both latch outputs rise together before one wins, so the decision is read as their
+        # difference late in the evaluation, just before CLK falls and resets the latch.
+        late = edge + 0.45 * tclk
+        split = value_at(time, outp, late) - value_at(time, outn, late)
+        read.decided = 1 if split > half else 0 if split < -half else None
         read.value = int(value_at(time, rd, end - 0.01 * tclk) > half)
         rises = crossings(time, fire, half, +1, edge, edge + tclk / 2)
         if rises:

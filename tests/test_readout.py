@@ -229,3 +229,19 @@ def test_main_prints_an_error_and_fails_without_waveforms(tmp_path, monkeypatch,
     monkeypatch.setenv("SIGNOFF_TCLK", "1e-8")
     assert readout.main(["readall", "--dir", str(tmp_path)]) == 1
     assert "Error: readall" in capsys.readouterr().out
+
+
+def test_the_common_mode_rise_of_both_latch_outputs_is_not_a_decision(tmp_path):
+    data = synthetic(0x6996, sequence())
+    time = data["time"]
+    # read 5: both outputs rise to 0.6 VDD for 150 ps before one wins; read 9: neither wins
+    edge5, edge9 = LEAD + 5 * TCLK, LEAD + 9 * TCLK
+    bump = (time >= edge5 + 1.1e-9) & (time < edge5 + 1.25e-9)
+    data["v(xtile.xcore.outp)"][bump] = 0.6 * VDD
+    data["v(xtile.xcore.outn)"][bump] = 0.6 * VDD
+    stuck = (time >= edge9 + 1.1e-9) & (time < edge9 + TCLK / 2)
+    data["v(xtile.xcore.outp)"][stuck] = 0.5 * VDD
+    data["v(xtile.xcore.outn)"][stuck] = 0.5 * VDD
+    found = readout.reads(data, 0x6996, VDD, TCLK)
+    assert found[5].decided == found[5].expected and found[5].ok
+    assert found[9].decided is None and not found[9].ok
