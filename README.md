@@ -55,8 +55,8 @@ samples at tt. Pending rows are listed in `signoff/pending`.
 | scan_setup_slack | ≥ 0 | ns |  |  |  |  |  |  | pending: not built |
 | scan_hold_slack | ≥ 0 | ns |  |  |  |  |  |  | pending: not built |
 | read_address_tables | ≥ 64 | bits | 64 |  |  |  |  | schematic | met |
-| converter_loop_gain | ≤ 0.9 |  | 0.7343 | 0.8086 | 0.7004 | 0.7275 | 0.789 | schematic | met |
-| reference_balance | ≥ -5 and ≤ 5 | fF | -1.359 | -1.947 | -1.255 | -1.973 | -1.558 | schematic | met |
+| converter_loop_gain | ≤ 0.9 |  | 0.7343 | 0.8086 | 0.7005 | 0.7275 | 0.789 | schematic | met |
+| reference_balance | ≥ -5 and ≤ 5 | fF | -1.358 | -1.947 | -1.255 | -1.972 | -1.558 | schematic | met |
 
 ## Use
 
