@@ -161,31 +161,29 @@ reset
 op
 let opdiff = 1000*(v(dec) - v(ref))
 echo balance_op_diff_mv = "$&opdiff"
-ac lin 1 1k 1k
-let vdec = real(v(dec))
-let vref = real(v(ref))
-let vtail = real(v(tail))
-let idec = real((v(bl6) - v(sl))/8400)
-let iref = real((v(rt) - v(rb))/5714.3)
-echo inj_dec_vdec = "$&vdec"
-echo inj_dec_vref = "$&vref"
-echo inj_dec_vtail = "$&vtail"
-echo inj_dec_idec = "$&idec"
-echo inj_dec_iref = "$&iref"
-alterparam acdec = 0
-alterparam acref = 1
-reset
-ac lin 1 1k 1k
-let vdec = real(v(dec))
-let vref = real(v(ref))
-let vtail = real(v(tail))
-let idec = real((v(bl6) - v(sl))/8400)
-let iref = real((v(rt) - v(rb))/5714.3)
-echo inj_ref_vdec = "$&vdec"
-echo inj_ref_vref = "$&vref"
-echo inj_ref_vtail = "$&vtail"
-echo inj_ref_idec = "$&idec"
-echo inj_ref_iref = "$&iref"
+foreach column 1 2
+  let into_dec = 2 - $column
+  let into_ref = $column - 1
+  if into_dec eq 1
+    set node = dec
+  else
+    set node = ref
+  end
+  alterparam acdec = $&into_dec
+  alterparam acref = $&into_ref
+  reset
+  ac lin 1 1k 1k
+  let vdec = real(v(dec))
+  let vref = real(v(ref))
+  let vtail = real(v(tail))
+  let idec = real((v(bl6) - v(sl))/8400)
+  let iref = real((v(rt) - v(rb))/5714.3)
+  echo inj_{$node}_vdec = "$&vdec"
+  echo inj_{$node}_vref = "$&vref"
+  echo inj_{$node}_vtail = "$&vtail"
+  echo inj_{$node}_idec = "$&idec"
+  echo inj_{$node}_iref = "$&iref"
+end
 
 * balance at a cell equal to the reference, normal mode
 alterparam rcell = 5714.3
@@ -205,30 +203,23 @@ echo rtree_ohm = "$&rtree"
 let ieval = 1e6*(icell + iref)
 echo ieval_ua = "$&ieval"
 
-* impedance matrix of DEC and REF at 500 MHz, for the post script's C(REF) - C(DEC)
-alterparam acdec = 1
-alterparam acref = 0
-reset
-ac lin 1 500meg 500meg
-let z11_re = real(v(dec))
-let z11_im = imag(v(dec))
-let z21_re = real(v(ref))
-let z21_im = imag(v(ref))
-echo z11_re = "$&z11_re"
-echo z11_im = "$&z11_im"
-echo z21_re = "$&z21_re"
-echo z21_im = "$&z21_im"
-alterparam acdec = 0
-alterparam acref = 1
-reset
-ac lin 1 500meg 500meg
-let z12_re = real(v(dec))
-let z12_im = imag(v(dec))
-let z22_re = real(v(ref))
-let z22_im = imag(v(ref))
-echo z12_re = "$&z12_re"
-echo z12_im = "$&z12_im"
-echo z22_re = "$&z22_re"
-echo z22_im = "$&z22_im"
+* impedance matrix of DEC and REF at 500 MHz, one column for each injection, for the
+* post script's C(REF) - C(DEC)
+foreach column 1 2
+  let into_dec = 2 - $column
+  let into_ref = $column - 1
+  alterparam acdec = $&into_dec
+  alterparam acref = $&into_ref
+  reset
+  ac lin 1 500meg 500meg
+  let zdec_re = real(v(dec))
+  let zdec_im = imag(v(dec))
+  let zref_re = real(v(ref))
+  let zref_im = imag(v(ref))
+  echo z1{$column}_re = "$&zdec_re"
+  echo z1{$column}_im = "$&zdec_im"
+  echo z2{$column}_re = "$&zref_re"
+  echo z2{$column}_im = "$&zref_im"
+end
 .endc
 .end
