@@ -1,0 +1,56 @@
+# KUSL layout procedures
+
+namespace eval kusl {}
+
+# Remove the cell's views from an earlier run, which "load" would read back
+set kusl::leaf [file rootname [file tail [lindex $argv end]]]
+foreach view [glob -nocomplain $kusl::leaf.mag ${kusl::leaf}_*.mag] {
+    file delete $view
+}
+
+# Place one device from the kit's generator with its lower-left corner at x y.
+# The generated cell is renamed CELL_NAME so that leaves never share a device cell.
+proc kusl::device {cell name type w l nf x y args} {
+    box $x $y $x $y
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 {*}$args
+    select cell $name
+    cellname rename [instance list celldef] ${cell}_[string tolower $name]
+    select clear
+}
+
+# Paint a rectangle of one layer (um)
+proc kusl::rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Metal1 of a generated finger row, relative to its lower-left corner:
+# source/drain column k {x1 y1 x2 y2} and the gate pad of finger k on top.
+# A PMOS row sits 0.31 um right and 0.13 um up, inside its own N-well.
+proc kusl::shift {type} {
+    if {$type eq "sg13_lv_pmos"} { return {0.31 0.13} }
+    return {0 0}
+}
+
+proc kusl::column {type w l k} {
+    lassign [kusl::shift $type] dx dy
+    set x [expr {0.02 + $k * ($l + 0.38) + $dx}]
+    return [list $x [expr {0.25 + $dy}] [expr {$x + 0.26}] [expr {$w + 0.11 + $dy}]]
+}
+
+proc kusl::gate {type w l k} {
+    lassign [kusl::shift $type] dx dy
+    set x [expr {0.21 + $l / 2.0 + $k * ($l + 0.38) + $dx}]
+    return [list $x [expr {$w + 0.32 + $dy}] [expr {$x + 0.26}] [expr {$w + 0.48 + $dy}]]
+}
+
+# Label a port on metal over the current box
+proc kusl::pin {name layer x1 y1 x2 y2 {class inout}} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make
+    port class $class
+    port use signal
+}
