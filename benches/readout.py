@@ -248,21 +248,28 @@ def wake(folder, vdd, tclk, step=0.5e-9, need=3):
     raise BenchError(f"no grid point from {grid[0] * 1e-3:g} to {grid[-1] * 1e-3:g} ns reads right {need} times running")
 
 
-def _wake_read(path, vdd, tclk, kind):
-    """(right, SLEEP 50% fall to RD 50%) of the first read after wake."""
+def _wake_read(path, vdd, tclk, kind, limit=2.5e-9, least_margin=0.050):
+    """(right, SLEEP 50% fall to RD 50%) of the first read after wake. The first read must give what every read
+    gives: the StrongARM's right decision, |DEC - REF| of least_margin at FIRE, and RD right within limit of its
+    edge (an AP read sets RD; a P read leaves the cleared RD low)."""
     data = load(path)
     time = data["time"]
     half = vdd / 2
     release = crossings(time, column(data, "sleep"), half, -1)
     if len(release) != 1:
         raise BenchError(f"{path}: SLEEP does not fall exactly once")
-    found = reads(data, 1 if kind == "ap" else 0, vdd, tclk, least=1)
+    expected = 1 if kind == "ap" else 0
+    found = reads(data, expected, vdd, tclk, least=1)
     first = found[0]
     if first.edge <= release[0]:
         raise BenchError(f"{path}: CLK rose before SLEEP fell")
+    rd = column(data, "rd")
+    in_time = (value_at(time, rd, first.edge + limit) > half) == expected
+    good = (first.decided == expected and first.value == expected and in_time
+            and first.margin is not None and first.margin >= least_margin)
     if kind == "ap":
-        return first.crossing is not None and first.value == 1 and first.decided == 1, (first.crossing or math.nan) - release[0]
-    good = first.decided == 0 and first.value == 0 and first.margin is not None and first.margin >= 0.050
+        good = good and first.crossing is not None and first.delay <= limit
+        return good, (first.crossing or math.nan) - release[0]
     return good, math.nan
 
 

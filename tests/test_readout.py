@@ -194,13 +194,13 @@ def test_screen_misses_are_reported_as_zero(tmp_path):
     assert (figures["ap7k_flagged"], figures["ap10k_passes"], figures["p5k_flagged"], figures["p4k_passes"]) == (0, 1, 1, 0)
 
 
-def wake_run(first_edge, right, kind):
+def wake_run(first_edge, right, kind, delay=1.5e-9, margin=0.08):
     """One wake run: SLEEP falls at 2 ns, CLK first rises first_edge later; the read is right or not."""
     table = 1 if kind == "ap" else 0
     global LEAD
     saved, LEAD = LEAD, 2e-9 + first_edge
     try:
-        data = synthetic(table, [0, 0], wrong=set() if right else {0}, margins=[0.08, 0.08])
+        data = synthetic(table, [0, 0], wrong=set() if right else {0}, margins=[margin, margin], delays=[delay, delay])
     finally:
         LEAD = saved
     data["v(sleep)"] = np.where(data["time"] < 2e-9, VDD, 0.0)
@@ -216,6 +216,33 @@ def test_wake_needs_three_right_grid_steps(tmp_path):
     assert figures["first_edge_ns"] == pytest.approx(2.5)
     # SLEEP 50% to RD 50%: first edge 2.5 ns plus the 1.5 ns read.
     assert figures["wake_ns"] == pytest.approx(4.0, abs=0.02)
+
+
+def wake_grid(tmp_path, first_right, **late):
+    """A 1-4 ns grid whose reads are right from first_right on; `late` spoils the AP read at 1.5 ns."""
+    for picoseconds in range(1000, 4500, 500):
+        right = picoseconds >= first_right
+        spoil = late if picoseconds == 1500 else {}
+        write(tmp_path, f"wake_ap_{picoseconds}.dat", wake_run(picoseconds * 1e-12, right, "ap", **spoil))
+        write(tmp_path, f"wake_p_{picoseconds}.dat", wake_run(picoseconds * 1e-12, right, "p"))
+
+
+def test_wake_refuses_a_first_read_slower_than_a_read(tmp_path):
+    # RD moves 2.6 ns after the 1.5 ns edge, past the 2.5 ns read delay, so 1.5 ns is not a start.
+    wake_grid(tmp_path, 1500, delay=2.6e-9)
+    assert readout.wake(str(tmp_path), VDD, TCLK)["first_edge_ns"] == pytest.approx(2.0)
+
+
+def test_wake_refuses_a_first_read_with_small_margin(tmp_path):
+    wake_grid(tmp_path, 1500, margin=0.045)
+    assert readout.wake(str(tmp_path), VDD, TCLK)["first_edge_ns"] == pytest.approx(2.0)
+
+
+def test_wake_takes_the_first_read_inside_both_limits(tmp_path):
+    wake_grid(tmp_path, 1500, delay=2.4e-9, margin=0.055)
+    figures = readout.wake(str(tmp_path), VDD, TCLK)
+    assert figures["first_edge_ns"] == pytest.approx(1.5)
+    assert figures["wake_ns"] == pytest.approx(1.5 + 2.4, abs=0.02)
 
 
 def test_wake_fails_when_a_grid_point_lacks_its_p_run(tmp_path):

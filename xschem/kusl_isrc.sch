@@ -69,3 +69,9 @@ C {lab_pin.sym} 140 680 0 1 {name=l32 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} 180 710 2 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 680 2 0 {name=l34 sig_type=std_logic lab=VSS}
 T {half the PMOS width, as in the other inverters} 250 720 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 680 0 0 {name=MSLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 650 2 0 {name=l35 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 620 680 0 1 {name=l36 sig_type=std_logic lab=SLEEP}
+C {lab_pin.sym} 660 710 2 0 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 680 2 0 {name=l38 sig_type=std_logic lab=VSS}
+T {holds VBP at VSS in sleep, so the diode charges it from a known level at release; minimum size} 730 720 0 0 0.18 0.18 {layer=4}
