@@ -1,0 +1,131 @@
+# KUSL current source layout
+
+source [file join [file dirname [info script]] kusl_layout.tcl]
+set cell kusl_isrc
+drc off
+load $cell -force
+
+set pm sg13_lv_pmos
+set nm sg13_lv_nmos
+
+# Bars: Metal2, 0.26 um wide on a 0.5 um pitch, from x = 0 to the right edge
+set left -3.4
+set right 21.0
+proc bar {net} {
+    global bars
+    return [dict get $bars $net]
+}
+
+# Draw one finger row and tie each column and gate to its bar with a Metal1 stub and a via
+proc row {name type w l nf x y columns gates} {
+    global cell
+    kusl::device $cell $name $type $w $l $nf $x $y
+    for {set k 0} {$k <= $nf} {incr k} {
+        lassign [kusl::column $type $w $l $k] x1 y1 x2 y2
+        set yb [dict get $::below [lindex $columns $k]]
+        kusl::rect metal1 [expr {$x + $x1}] [expr {$yb - 0.05}] [expr {$x + $x2}] [expr {$y + $y1}]
+        kusl::rect via1 [expr {$x + $x1}] $yb [expr {$x + $x2}] [expr {$yb + 0.26}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lassign [kusl::gate $type $w $l $k] x1 y1 x2 y2
+        set yb [dict get $::above [lindex $gates $k]]
+        kusl::rect metal1 [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$yb + 0.31}]
+        kusl::rect via1 [expr {$x + $x1}] $yb [expr {$x + $x2}] [expr {$yb + 0.26}]
+    }
+}
+
+# Bars of one band, bottom up from y
+proc band {y nets} {
+    set found [dict create]
+    foreach net $nets {
+        dict set found $net $y
+        kusl::rect metal2 $::left $y $::right [expr {$y + 0.26}]
+        set y [expr {$y + 0.5}]
+    }
+    return $found
+}
+
+# NMOS row: reservoir, EN inverter's NMOS, VBP sleep clamp
+set nmos_y 2.0
+set below [band 0.0 {VSS EN VBP}]
+set above [band 5.6 {MID EN_B SLEEP}]
+row XKICK $nm 3 2 4 3.0 $nmos_y {VSS VSS VSS VSS VSS} {MID MID MID MID}
+row XENN $nm 0.5 0.13 1 13.4 $nmos_y {EN VSS} {EN_B}
+row XSLP $nm 0.5 0.13 1 14.6 $nmos_y {VBP VSS} {SLEEP}
+kusl::rect psd 17.0 $nmos_y 18.0 [expr {$nmos_y + 1.0}]
+kusl::rect psc 17.2 [expr {$nmos_y + 0.2}] 17.8 [expr {$nmos_y + 0.8}]
+kusl::rect metal1 17.2 -0.05 17.5 [expr {$nmos_y + 0.8}]
+kusl::rect via1 17.2 0.0 17.5 0.26
+
+# PMOS row on VDDG: bias diode, mirror, refill switch, clock switch, EN inverter's PMOS
+set pmos_y 10.3
+set below [band 7.3 {VDDG MID TAIL VBP EN}]
+set above [band 14.0 {VBP EN EN_B}]
+row XBIAS $pm 2 1 1 2.0 $pmos_y {VBP VDDG} {VBP}
+row XSRC $pm 2 1 4 4.1 $pmos_y {VDDG MID VDDG MID VDDG} {VBP VBP VBP VBP}
+row XPRE $pm 2 0.13 1 10.4 $pmos_y {MID VDDG} {EN}
+row XEN $pm 3 0.13 4 11.8 $pmos_y {MID TAIL MID TAIL MID} {EN_B EN_B EN_B EN_B}
+row XENP $pm 1 0.13 1 15.0 $pmos_y {EN VDDG} {EN_B}
+kusl::rect nwell 1.7 [expr {$pmos_y - 0.3}] 19.2 [expr {$pmos_y + 3.8}]
+kusl::rect nsd 17.9 [expr {$pmos_y + 0.4}] 18.5 [expr {$pmos_y + 2.6}]
+kusl::rect nsc 18.0 [expr {$pmos_y + 0.5}] 18.4 [expr {$pmos_y + 2.5}]
+kusl::rect metal1 18.0 7.25 18.4 [expr {$pmos_y + 2.5}]
+kusl::rect via1 18.0 7.3 18.4 7.56
+
+# Header on VDD in its own N-well
+set head_y 17.6
+set below [band 15.9 {VDDG VDD}]
+set above [band 21.0 {SLEEP}]
+row XHEAD $pm 2.5 0.15 4 4.1 $head_y {VDDG VDD VDDG VDD VDDG} {SLEEP SLEEP SLEEP SLEEP}
+kusl::rect nwell 3.8 [expr {$head_y - 0.3}] 9.4 [expr {$head_y + 3.2}]
+kusl::rect nsd 7.3 [expr {$head_y + 0.4}] 7.9 [expr {$head_y + 2.8}]
+kusl::rect nsc 7.4 [expr {$head_y + 0.5}] 7.8 [expr {$head_y + 2.7}]
+kusl::rect metal1 7.4 16.35 7.8 [expr {$head_y + 2.7}]
+kusl::rect via1 7.4 16.4 7.8 16.66
+
+# Straps joining a net's bars, Metal1 down the left side
+set straps {SLEEP -3.2 EN_B -2.7 EN -2.2 VBP -1.7 MID -1.2 VDDG -0.7}
+set levels [dict create \
+    SLEEP {6.6 21.0} EN_B {6.1 15.0} EN {0.5 9.3 14.5} VBP {1.0 8.8 14.0} MID {5.6 7.8} VDDG {7.3 15.9}]
+foreach {net x} $straps {
+    set ys [dict get $levels $net]
+    kusl::rect metal1 $x [expr {[lindex $ys 0] - 0.05}] [expr {$x + 0.26}] [expr {[lindex $ys end] + 0.31}]
+    foreach y $ys {
+        kusl::rect via1 $x $y [expr {$x + 0.26}] [expr {$y + 0.26}]
+    }
+}
+
+# Bias strap from the IBIAS pin to VBP
+magic::gencell sg13g2::rsil XSTRAP w 2 l 0.5 m 1 nx 1 guard 0 bar 0 vias 0
+select cell XSTRAP
+cellname rename [instance list celldef] ${cell}_xstrap
+move to -6.5 10.0
+select clear
+kusl::rect metal1 -6.48 9.95 -4.52 10.23
+kusl::rect via1 -5.0 9.95 -4.52 10.23
+kusl::rect metal2 -5.05 9.95 -1.4 10.23
+kusl::rect via1 -1.7 9.95 -1.44 10.23
+kusl::rect metal1 -6.48 10.97 -4.52 11.25
+kusl::rect via1 -6.48 10.97 -5.98 11.25
+kusl::pin IBIAS metal2 -6.53 10.97 -5.93 11.57
+
+# Supply rails and taps
+kusl::rect metal1 17.2 -1.05 17.5 0.26
+kusl::rect via1 17.2 -1.0 17.5 -0.5
+kusl::pin VSS metal2 $left -1.0 $right -0.5
+kusl::rect metal1 7.4 [expr {$head_y + 2.7}] 7.8 22.55
+kusl::rect via1 7.4 22.0 7.8 22.5
+kusl::pin VDD metal2 $left 22.0 $right 22.5
+kusl::rect metal2 $left 7.3 $right 7.56
+kusl::pin VDDG metal2 19.6 7.3 20.4 7.56
+
+# Signal pins at the right end of their bars
+kusl::pin TAIL metal2 19.6 8.3 20.4 8.56
+kusl::pin EN_B metal2 19.6 15.0 20.4 15.26 input
+kusl::pin SLEEP metal2 19.6 21.0 20.4 21.26 input
+kusl::pin VBP metal2 19.6 14.0 20.4 14.26 output
+
+save $cell
+writeall force
+gds write $cell.gds
+quit -noprompt
