@@ -8,47 +8,16 @@ load $cell -force
 set pm sg13_lv_pmos
 set nm sg13_lv_nmos
 
-# Bars: Metal2, 0.26 um wide on a 0.5 um pitch, from x = 0 to the right edge
 set left -3.4
 set right 21.0
-proc bar {net} {
-    global bars
-    return [dict get $bars $net]
-}
-
-# Draw one finger row and tie each column and gate to its bar with a Metal1 stub and a via
-proc row {name type w l nf x y columns gates} {
-    global cell
-    kusl::device $cell $name $type $w $l $nf $x $y
-    for {set k 0} {$k <= $nf} {incr k} {
-        lassign [kusl::column $type $w $l $k] x1 y1 x2 y2
-        set yb [dict get $::below [lindex $columns $k]]
-        kusl::rect metal1 [expr {$x + $x1}] [expr {$yb - 0.05}] [expr {$x + $x2}] [expr {$y + $y1}]
-        kusl::rect via1 [expr {$x + $x1}] $yb [expr {$x + $x2}] [expr {$yb + 0.26}]
-    }
-    for {set k 0} {$k < $nf} {incr k} {
-        lassign [kusl::gate $type $w $l $k] x1 y1 x2 y2
-        set yb [dict get $::above [lindex $gates $k]]
-        kusl::rect metal1 [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$yb + 0.31}]
-        kusl::rect via1 [expr {$x + $x1}] $yb [expr {$x + $x2}] [expr {$yb + 0.26}]
-    }
-}
-
-# Bars of one band, bottom up from y
-proc band {y nets} {
-    set found [dict create]
-    foreach net $nets {
-        dict set found $net $y
-        kusl::rect metal2 $::left $y $::right [expr {$y + 0.26}]
-        set y [expr {$y + 0.5}]
-    }
-    return $found
+proc row {args} {
+    kusl::row $::cell {*}$args $::below $::above
 }
 
 # NMOS row: reservoir, EN inverter's NMOS, VBP sleep clamp
 set nmos_y 2.0
-set below [band 0.0 {VSS EN VBP}]
-set above [band 5.6 {MID EN_B SLEEP}]
+set below [kusl::band $left $right 0.0 {VSS EN VBP}]
+set above [kusl::band $left $right 5.6 {MID EN_B SLEEP}]
 row XKICK $nm 3 2 4 3.0 $nmos_y {VSS VSS VSS VSS VSS} {MID MID MID MID}
 row XENN $nm 0.5 0.13 1 13.4 $nmos_y {EN VSS} {EN_B}
 row XSLP $nm 0.5 0.13 1 14.6 $nmos_y {VBP VSS} {SLEEP}
@@ -59,8 +28,8 @@ kusl::rect via1 17.2 0.0 17.5 0.26
 
 # PMOS row on VDDG: bias diode, mirror, refill switch, clock switch, EN inverter's PMOS
 set pmos_y 10.3
-set below [band 7.3 {VDDG MID TAIL VBP EN}]
-set above [band 14.0 {VBP EN EN_B}]
+set below [kusl::band $left $right 7.3 {VDDG MID TAIL VBP EN}]
+set above [kusl::band $left $right 14.0 {VBP EN EN_B}]
 row XBIAS $pm 2 1 1 2.0 $pmos_y {VBP VDDG} {VBP}
 row XSRC $pm 2 1 4 4.1 $pmos_y {VDDG MID VDDG MID VDDG} {VBP VBP VBP VBP}
 row XPRE $pm 2 0.13 1 10.4 $pmos_y {MID VDDG} {EN}
@@ -74,8 +43,8 @@ kusl::rect via1 18.0 7.3 18.4 7.56
 
 # Header on VDD in its own N-well
 set head_y 17.6
-set below [band 15.9 {VDDG VDD}]
-set above [band 21.0 {SLEEP}]
+set below [kusl::band $left $right 15.9 {VDDG VDD}]
+set above [kusl::band $left $right 21.0 {SLEEP}]
 row XHEAD $pm 2.5 0.15 4 4.1 $head_y {VDDG VDD VDDG VDD VDDG} {SLEEP SLEEP SLEEP SLEEP}
 kusl::rect nwell 3.8 [expr {$head_y - 0.3}] 9.4 [expr {$head_y + 3.2}]
 kusl::rect nsd 7.3 [expr {$head_y + 0.4}] 7.9 [expr {$head_y + 2.8}]
@@ -84,15 +53,11 @@ kusl::rect metal1 7.4 16.35 7.8 [expr {$head_y + 2.7}]
 kusl::rect via1 7.4 16.4 7.8 16.66
 
 # Straps joining a net's bars, Metal1 down the left side
-set straps {SLEEP -3.2 EN_B -2.7 EN -2.2 VBP -1.7 MID -1.2 VDDG -0.7}
-set levels [dict create \
-    SLEEP {6.6 21.0} EN_B {6.1 15.0} EN {0.5 9.3 14.5} VBP {1.0 8.8 14.0} MID {5.6 7.8} VDDG {7.3 15.9}]
-foreach {net x} $straps {
-    set ys [dict get $levels $net]
-    kusl::rect metal1 $x [expr {[lindex $ys 0] - 0.05}] [expr {$x + 0.26}] [expr {[lindex $ys end] + 0.31}]
-    foreach y $ys {
-        kusl::rect via1 $x $y [expr {$x + 0.26}] [expr {$y + 0.26}]
-    }
+foreach {net x ys} {
+    SLEEP -3.2 {6.6 21.0} EN_B -2.7 {6.1 15.0} EN -2.2 {0.5 9.3 14.5}
+    VBP -1.7 {1.0 8.8 14.0} MID -1.2 {5.6 7.8} VDDG -0.7 {7.3 15.9}
+} {
+    kusl::strap $x $ys
 }
 
 # Bias strap from the IBIAS pin to VBP

@@ -45,6 +45,43 @@ proc kusl::gate {type w l k} {
     return [list $x [expr {$w + 0.32 + $dy}] [expr {$x + 0.26}] [expr {$w + 0.48 + $dy}]]
 }
 
+# Metal2 bars of one band, 0.26 um wide on a 0.5 um pitch, bottom up from y; returns net -> y
+proc kusl::band {x1 x2 y nets} {
+    set found [dict create]
+    foreach net $nets {
+        dict set found $net $y
+        kusl::rect metal2 $x1 $y $x2 [expr {$y + 0.26}]
+        set y [expr {$y + 0.5}]
+    }
+    return $found
+}
+
+# One finger row whose source/drain columns drop to the bars below and whose gates rise to the bars above
+proc kusl::row {cell name type w l nf x y columns gates below above} {
+    kusl::device $cell $name $type $w $l $nf $x $y
+    for {set k 0} {$k <= $nf} {incr k} {
+        lassign [kusl::column $type $w $l $k] x1 y1 x2 y2
+        set yb [dict get $below [lindex $columns $k]]
+        kusl::rect metal1 [expr {$x + $x1}] [expr {$yb - 0.05}] [expr {$x + $x2}] [expr {$y + $y1}]
+        kusl::rect via1 [expr {$x + $x1}] $yb [expr {$x + $x2}] [expr {$yb + 0.26}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lassign [kusl::gate $type $w $l $k] x1 y1 x2 y2
+        set yb [dict get $above [lindex $gates $k]]
+        kusl::rect metal1 [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$yb + 0.31}]
+        kusl::rect via1 [expr {$x + $x1}] $yb [expr {$x + $x2}] [expr {$yb + 0.26}]
+    }
+}
+
+# Metal1 strap at x joining a net's bars at the heights ys
+proc kusl::strap {x ys} {
+    set ys [lsort -real $ys]
+    kusl::rect metal1 $x [expr {[lindex $ys 0] - 0.05}] [expr {$x + 0.26}] [expr {[lindex $ys end] + 0.31}]
+    foreach y $ys {
+        kusl::rect via1 $x $y [expr {$x + 0.26}] [expr {$y + 0.26}]
+    }
+}
+
 # Label a port on metal over the current box
 proc kusl::pin {name layer x1 y1 x2 y2 {class inout}} {
     box $x1 $y1 $x2 $y2
