@@ -16,20 +16,20 @@ proc row {args} {
 
 # NMOS row: reservoir, EN inverter's NMOS, VBP sleep clamp
 set nmos_y 2.0
-set below [kusl::band $left $right 0.0 {VSS EN VBP}]
-set above [kusl::band $left $right 5.6 {MID EN_B SLEEP}]
+set below [kusl::band 0.0 {VSS EN VBP}]
+set above [kusl::band 5.6 {MID EN_B SLEEP}]
 row XKICK $nm 3 2 4 3.0 $nmos_y {VSS VSS VSS VSS VSS} {MID MID MID MID}
 row XENN $nm 0.5 0.13 1 13.4 $nmos_y {EN VSS} {EN_B}
 row XSLP $nm 0.5 0.13 1 14.6 $nmos_y {VBP VSS} {SLEEP}
 kusl::rect psd 17.0 $nmos_y 18.0 [expr {$nmos_y + 1.0}]
 kusl::rect psc 17.2 [expr {$nmos_y + 0.2}] 17.8 [expr {$nmos_y + 0.8}]
 kusl::rect metal1 17.2 -0.05 17.5 [expr {$nmos_y + 0.8}]
-kusl::rect via1 17.2 0.0 17.5 0.26
+kusl::via 17.2 0.0 17.5
 
 # PMOS row on VDDG: bias diode, mirror, refill switch, clock switch, EN inverter's PMOS
 set pmos_y 10.3
-set below [kusl::band $left $right 7.3 {VDDG MID TAIL VBP EN}]
-set above [kusl::band $left $right 14.0 {VBP EN EN_B}]
+set below [kusl::band 7.3 {VDDG MID TAIL VBP EN}]
+set above [kusl::band 14.0 {VBP EN EN_B}]
 row XBIAS $pm 2 1 1 2.0 $pmos_y {VBP VDDG} {VBP}
 row XSRC $pm 2 1 4 4.1 $pmos_y {VDDG MID VDDG MID VDDG} {VBP VBP VBP VBP}
 row XPRE $pm 2 0.13 1 10.4 $pmos_y {MID VDDG} {EN}
@@ -39,18 +39,18 @@ kusl::rect nwell 1.7 [expr {$pmos_y - 0.3}] 19.2 [expr {$pmos_y + 3.8}]
 kusl::rect nsd 17.9 [expr {$pmos_y + 0.4}] 18.5 [expr {$pmos_y + 2.6}]
 kusl::rect nsc 18.0 [expr {$pmos_y + 0.5}] 18.4 [expr {$pmos_y + 2.5}]
 kusl::rect metal1 18.0 7.25 18.4 [expr {$pmos_y + 2.5}]
-kusl::rect via1 18.0 7.3 18.4 7.56
+kusl::via 18.0 7.3 18.4
 
 # Header on VDD in its own N-well
 set head_y 17.6
-set below [kusl::band $left $right 15.9 {VDDG VDD}]
-set above [kusl::band $left $right 21.0 {SLEEP}]
+set below [kusl::band 15.9 {VDDG VDD}]
+set above [kusl::band 21.0 {SLEEP}]
 row XHEAD $pm 2.5 0.15 4 4.1 $head_y {VDDG VDD VDDG VDD VDDG} {SLEEP SLEEP SLEEP SLEEP}
 kusl::rect nwell 3.8 [expr {$head_y - 0.3}] 9.4 [expr {$head_y + 3.2}]
 kusl::rect nsd 7.3 [expr {$head_y + 0.4}] 7.9 [expr {$head_y + 2.8}]
 kusl::rect nsc 7.4 [expr {$head_y + 0.5}] 7.8 [expr {$head_y + 2.7}]
 kusl::rect metal1 7.4 16.35 7.8 [expr {$head_y + 2.7}]
-kusl::rect via1 7.4 16.4 7.8 16.66
+kusl::via 7.4 16.4 7.8
 
 # Straps joining a net's bars, Metal1 down the left side
 foreach {net x ys} {
@@ -90,6 +90,7 @@ kusl::pin EN_B metal2 19.6 15.0 20.4 15.26 input
 kusl::pin SLEEP metal2 19.6 21.0 20.4 21.26 input
 kusl::pin VBP metal2 19.6 14.0 20.4 14.26 output
 
+kusl::bars
 save $cell
 writeall force
 gds write $cell.gds

@@ -45,15 +45,43 @@ proc kusl::gate {type w l k} {
     return [list $x [expr {$w + 0.32 + $dy}] [expr {$x + 0.26}] [expr {$w + 0.48 + $dy}]]
 }
 
-# Metal2 bars of one band, 0.26 um wide on a 0.5 um pitch, bottom up from y; returns net -> y
-proc kusl::band {x1 x2 y nets} {
+# Metal2 bars of one band, 0.26 um wide on a 0.5 um pitch, bottom up from y; returns net -> y.
+# Each bar is painted by kusl::bars at the end, only as long as its vias need.
+set kusl::spans [dict create]
+proc kusl::band {y nets} {
     set found [dict create]
     foreach net $nets {
         dict set found $net $y
-        kusl::rect metal2 $x1 $y $x2 [expr {$y + 0.26}]
+        dict set kusl::spans [format %.3f $y] {}
         set y [expr {$y + 0.5}]
     }
     return $found
+}
+
+# Stretch the bar at y, if there is one, over x1 x2
+proc kusl::reach {y x1 x2} {
+    set key [format %.3f $y]
+    if {![dict exists $kusl::spans $key]} { return }
+    set span [dict get $kusl::spans $key]
+    if {$span ne {}} {
+        set x1 [expr {min($x1, [lindex $span 0])}]
+        set x2 [expr {max($x2, [lindex $span 1])}]
+    }
+    dict set kusl::spans $key [list $x1 $x2]
+}
+
+# Metal1 to Metal2 via at the crossing of a stub and a bar
+proc kusl::via {x1 y x2} {
+    kusl::rect via1 $x1 $y $x2 [expr {$y + 0.26}]
+    kusl::reach $y $x1 $x2
+}
+
+proc kusl::bars {} {
+    dict for {key span} $kusl::spans {
+        if {$span eq {}} { continue }
+        lassign $span x1 x2
+        kusl::rect metal2 [expr {$x1 - 0.05}] $key [expr {$x2 + 0.05}] [expr {$key + 0.26}]
+    }
 }
 
 # One finger row whose source/drain columns drop to the bars below and whose gates rise to the bars above
@@ -63,13 +91,13 @@ proc kusl::row {cell name type w l nf x y columns gates below above} {
         lassign [kusl::column $type $w $l $k] x1 y1 x2 y2
         set yb [dict get $below [lindex $columns $k]]
         kusl::rect metal1 [expr {$x + $x1}] [expr {$yb - 0.05}] [expr {$x + $x2}] [expr {$y + $y1}]
-        kusl::rect via1 [expr {$x + $x1}] $yb [expr {$x + $x2}] [expr {$yb + 0.26}]
+        kusl::via [expr {$x + $x1}] $yb [expr {$x + $x2}]
     }
     for {set k 0} {$k < $nf} {incr k} {
         lassign [kusl::gate $type $w $l $k] x1 y1 x2 y2
         set yb [dict get $above [lindex $gates $k]]
         kusl::rect metal1 [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$yb + 0.31}]
-        kusl::rect via1 [expr {$x + $x1}] $yb [expr {$x + $x2}] [expr {$yb + 0.26}]
+        kusl::via [expr {$x + $x1}] $yb [expr {$x + $x2}]
     }
 }
 
@@ -78,12 +106,13 @@ proc kusl::strap {x ys} {
     set ys [lsort -real $ys]
     kusl::rect metal1 $x [expr {[lindex $ys 0] - 0.05}] [expr {$x + 0.26}] [expr {[lindex $ys end] + 0.31}]
     foreach y $ys {
-        kusl::rect via1 $x $y [expr {$x + 0.26}] [expr {$y + 0.26}]
+        kusl::via $x $y [expr {$x + 0.26}]
     }
 }
 
 # Label a port on metal over the current box
 proc kusl::pin {name layer x1 y1 x2 y2 {class inout}} {
+    kusl::reach $y1 $x1 $x2
     box $x1 $y1 $x2 $y2
     paint $layer
     label $name FreeSans 0.2 0 0 0 c $layer

@@ -16,8 +16,8 @@ proc row {args} {
 
 # NMOS row: resets outside, the cross pair OUTP OUTN OUTN OUTP (A B B A) between end dummies
 set y 2.9
-set below [kusl::band $left $right 0.0 {VSS OUTP OUTN XP XN}]
-set above [kusl::band $left $right 4.05 {OUTN OUTP FIRE_B VSS}]
+set below [kusl::band 0.0 {VSS OUTP OUTN XP XN}]
+set above [kusl::band 4.05 {OUTN OUTP FIRE_B VSS}]
 set x 0.3
 foreach {name type w l nf columns gates} {
     XRXP nm 0.5 0.13 1 {XP VSS} {FIRE_B}
@@ -38,8 +38,8 @@ kusl::rect metal1 -0.45 [expr {$y + 0.1}] -0.05 [expr {$y + 0.8}]
 
 # PMOS cross pair: four halves A B B A (A = MCPP, B = MCPN) between end dummies
 set y 9.2
-set below [kusl::band $left $right 6.4 {XP XN OUTP OUTN VDDG}]
-set above [kusl::band $left $right 11.1 {OUTN OUTP VDDG}]
+set below [kusl::band 6.4 {XP XN OUTP OUTN VDDG}]
+set above [kusl::band 11.1 {OUTN OUTP VDDG}]
 set x 0
 foreach {name w nf columns gates} {
     XDC1 1 1 {VDDG VDDG} {VDDG}
@@ -55,8 +55,8 @@ foreach {name w nf columns gates} {
 
 # Input pair INP INN INN INP on a shared source, tail halves and dummies at the ends
 set y 15.2
-set below [kusl::band $left $right 12.9 {XN XP TAIL VDDG}]
-set above [kusl::band $left $right 18.6 {INP INN TAIL FIRE_B}]
+set below [kusl::band 12.9 {XN XP TAIL VDDG}]
+set above [kusl::band 18.6 {INP INN TAIL FIRE_B}]
 set x 0.58
 foreach {name w l nf columns gates} {
     XTAIL1 1.5 0.13 1 {VDDG TAIL} {FIRE_B}
@@ -93,6 +93,7 @@ kusl::pin FIRE_B metal2 -2.4 20.1 -1.8 20.36 input
 kusl::pin OUTP metal2 -2.4 4.55 -1.8 4.81 output
 kusl::pin OUTN metal2 [expr {$width + 1.7}] 4.05 [expr {$width + 2.3}] 4.31 output
 
+kusl::bars
 save $cell
 writeall force
 gds write $cell.gds
