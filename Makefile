@@ -2,12 +2,14 @@
 CELLS := kusl_adrv kusl_tree kusl_ref kusl_isrc kusl_conv kusl_timing kusl_sa kusl_sr
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/kusl_core.gds
 CONFIG := signoff/kusl.toml
 CORNER ?= tt
 
-.PHONY: all netlist sim-% signoff test unit clean
+.PHONY: all netlist layout picture crossings sim-% signoff test unit clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -17,18 +19,38 @@ build/netlist/%.spice: xschem/%.sch
 	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(@D) -N $(@F) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
+# Each leaf is drawn by its own Magic script; the core script places the leaves and wires them.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/kusl_layout.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
+	python3 layout/extblock.py $@
+
+build/layout/kusl_core.gds: $(CELLS:%=build/layout/%.gds)
+
+# Picture of the drawn core for the README
+picture: build/layout/kusl_core.gds
+	python3 layout/picture.py $< doc/kusl_core.png
+
+# The specification's crossings, outside CI: every block bench at six crossing corners
+crossings: netlist
+	signoff run benches/crossings.toml --only spec > build/crossings.log 2>&1 || true
+	python3 doc/crossings.py build/signoff/kusl_crossings/spec/values.csv build/crossings.log > doc/crossings.md
+
 # One bench at one corner while designing: make sim-readall CORNER=ss_cold
 sim-%: netlist
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 unit:
 	python3 -m pytest -q tests
 
 # The project's test: unit tests, then the whole sign-off, whose last line is its verdict.
-test: netlist unit
+test: netlist layout unit
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)

@@ -1,0 +1,195 @@
+# KUSL timing layout
+
+source [file join [file dirname [info script]] kusl_layout.tcl]
+set cell kusl_timing
+drc off
+load $cell -force
+
+set pm sg13_lv_pmos
+set nm sg13_lv_nmos
+set nmos_y 3.4
+set pmos_y 13.8
+set top [dict create RST 20.6 EN_B 21.1 CLK 21.6 FIRE 22.1]
+set rail_y 23.6
+set strapx [dict create]
+
+# One group: NMOS row, PMOS row and their four bands; devices left to right after the straps.
+# A strap joins each listed net's bars, and rises to the top band where the net leaves the group.
+proc group {x0 bands nmos pmos straps} {
+    global cell nm pm nmos_y pmos_y top rail_y
+    lassign $bands a b c d
+    set low [kusl::band 0.0 $a]
+    set gates [kusl::band 7.2 $b]
+    set high [kusl::band 10.0 $c]
+    set tops [kusl::band 17.8 $d]
+    set x [expr {$x0 + 0.5 * [llength $straps] + 0.2}]
+    set start $x
+    foreach {name w l nf columns gate} $nmos {
+        kusl::row $cell $name $nm $w $l $nf $x $nmos_y $columns $gate $low $gates
+        set x [expr {$x + $nf * ($l + 0.38) + 0.3 + 0.4}]
+    }
+    set nmos_end $x
+    set x $start
+    foreach {name w l nf columns gate} $pmos {
+        kusl::row $cell $name $pm $w $l $nf $x $pmos_y $columns $gate $high $tops
+        set x [expr {$x + $nf * ($l + 0.38) + 0.92}]
+    }
+    set end [expr {max($x, $nmos_end)}]
+    set sx $x0
+    foreach net $straps {
+        dict set ::strapx $net $sx
+        set ys {}
+        foreach band [list $low $gates $high $tops $top] {
+            if {[dict exists $band $net]} { lappend ys [dict get $band $net] }
+        }
+        kusl::strap $sx $ys
+        set sx [expr {$sx + 0.5}]
+    }
+
+    # Taps: substrate to VSS, N-well to VDDG
+    kusl::rect psd $end [expr {$nmos_y + 0.1}] [expr {$end + 0.5}] [expr {$nmos_y + 0.9}]
+    kusl::rect psc [expr {$end + 0.07}] [expr {$nmos_y + 0.17}] [expr {$end + 0.43}] [expr {$nmos_y + 0.83}]
+    kusl::strap [expr {$end + 0.1}] [list -1.0 [dict get $low VSS]]
+    kusl::rect metal1 [expr {$end + 0.1}] 0.0 [expr {$end + 0.4}] [expr {$nmos_y + 0.9}]
+    kusl::rect nwell [expr {$start - 0.3}] [expr {$pmos_y - 0.3}] [expr {$end + 0.9}] [expr {$pmos_y + 3.9}]
+    kusl::rect nsd [expr {$end + 0.05}] [expr {$pmos_y + 0.4}] [expr {$end + 0.55}] [expr {$pmos_y + 1.4}]
+    kusl::rect nsc [expr {$end + 0.12}] [expr {$pmos_y + 0.47}] [expr {$end + 0.48}] [expr {$pmos_y + 1.33}]
+    kusl::strap [expr {$end + 0.16}] [list [dict get $high VDDG] $rail_y]
+    kusl::rect metal1 [expr {$end + 0.12}] [expr {$pmos_y + 0.4}] [expr {$end + 0.46}] [expr {$pmos_y + 1.4}]
+    kusl::bars
+    return [expr {$end + 1.5}]
+}
+
+# Clock buffers: CLKB, CLKD, then RST and EN_B from CLKD
+set x [group 0 {{VSS CLKB CLKD RST EN_B} {CLK CLKB CLKD} {CLKB CLKD RST EN_B VDDG} {CLK CLKB CLKD}} {
+    XNCK1 0.5 0.13 1 {CLKB VSS} {CLK}
+    XNCK2 0.5 0.13 1 {CLKD VSS} {CLKB}
+    XNRST 1 0.13 1 {RST VSS} {CLKD}
+    XNENB 1 0.13 1 {EN_B VSS} {CLKD}
+} {
+    XPCK1 1 0.13 1 {CLKB VDDG} {CLK}
+    XPCK2 1 0.13 1 {CLKD VDDG} {CLKB}
+    XPRST 2 0.13 1 {RST VDDG} {CLKD}
+    XPENB 2 0.13 1 {EN_B VDDG} {CLKD}
+} {CLK CLKB CLKD RST EN_B}]
+
+# Replica branch, trip inverter and the FIRE drivers
+set replica_x $x
+set x [group $x {{VSS REP TRIPB FIRE FIRED FIRE_B} {RST REP TRIPB FIRED} {VDDG SRC REP TRIPB FIRE FIRED FIRE_B} {VBP EN_B REP TRIPB FIRED}} {
+    XNREP 0.5 0.13 1 {REP VSS} {RST}
+    XNCAP 1.5 0.5 1 {VSS VSS} {REP}
+    XNTRIP 1 0.13 1 {TRIPB VSS} {REP}
+    XNFIRE 0.3 0.13 1 {FIRE VSS} {TRIPB}
+    XNMID 1 0.13 1 {FIRED VSS} {TRIPB}
+    XNFIREB 3 0.13 1 {FIRE_B VSS} {FIRED}
+} {
+    XPSRC 2 1 2 {SRC VDDG SRC} {VBP VBP}
+    XPSW 1 0.13 1 {REP SRC} {EN_B}
+    XPTRIP 2 0.13 2 {TRIPB VDDG TRIPB} {REP REP}
+    XPFIRE 0.5 0.13 1 {FIRE VDDG} {TRIPB}
+    XPMID 2 0.13 1 {FIRED VDDG} {TRIPB}
+    XPFIREB 3 0.13 2 {FIRE_B VDDG FIRE_B} {FIRED FIRED}
+} {REP TRIPB FIRED FIRE FIRE_B RST EN_B VBP}]
+set pins [dict create FIRE_B [list [dict get $strapx FIRE_B] 2.5] VBP [list [dict get $strapx VBP] 17.8]]
+
+# Replica resistor: eight 20 um rppd segments in series, REP at the first bottom end, VSS at the last
+set rx [expr {$x + 0.2}]
+set ry 0.45
+for {set k 0} {$k < 8} {incr k} {
+    set sx [expr {$rx + 1.3 * $k}]
+    box $sx $ry $sx $ry
+    magic::gencell sg13g2::rppd XREP$k w 0.5 l 20 m 1 nx 1 guard 0 bar 0 vias 0
+    select cell XREP$k
+    cellname rename [instance list celldef] ${cell}_xrep$k
+    select clear
+}
+for {set k 0} {$k < 7} {incr k} {
+    set sx [expr {$rx + 1.3 * $k + 0.02}]
+    if {$k % 2 == 0} {
+        kusl::rect metal1 $sx [expr {$ry + 20.63}] [expr {$sx + 1.76}] [expr {$ry + 20.79}]
+    } else {
+        kusl::rect metal1 $sx [expr {$ry + 0.07}] [expr {$sx + 1.76}] [expr {$ry + 0.23}]
+    }
+}
+kusl::rect metal1 [expr {$rx + 0.02}] 0.45 [expr {$rx + 0.48}] 0.81
+kusl::rect via1 [expr {$rx + 0.02}] 0.5 [expr {$rx + 0.48}] 0.76
+kusl::rect metal2 [expr {$replica_x + 0.45}] 0.5 [expr {$rx + 0.53}] 0.76
+set last [expr {$rx + 1.3 * 7 + 0.02}]
+kusl::rect metal1 $last -1.05 [expr {$last + 0.46}] [expr {$ry + 0.23}]
+kusl::rect via1 $last -1.0 [expr {$last + 0.46}] -0.5
+set x [expr {$last + 1.5}]
+
+# Power-up clear: cross-coupled pair, its clear path and the sleep set
+set clear_x $x
+set x [group $x {{VSS CLR CLRB CLEAR} {CLRB CLR FIRE CLK SLEEP} {VDDG CLR CLRB} {CLRB CLR}} {
+    XNCLR 0.3 0.3 1 {CLR VSS} {CLRB}
+    XNCLRB 1 0.13 1 {CLRB VSS} {CLR}
+    XNCLEAR 2 0.13 1 {CLR CLEAR} {FIRE}
+    XNCLEARCK 2 0.13 1 {CLEAR VSS} {CLK}
+    XNSLEEP 0.5 0.13 1 {CLRB VSS} {SLEEP}
+} {
+    XPCLR 1 0.13 1 {CLR VDDG} {CLRB}
+    XPCLRB 0.3 0.3 1 {CLRB VDDG} {CLR}
+} {CLR CLRB FIRE CLK SLEEP}]
+dict set pins CLR [list [dict get $strapx CLR] 0.5]
+dict set pins SLEEP [list [dict get $strapx SLEEP] 9.2]
+
+
+# Power-up clear capacitors: CLR pulled toward VDDG, CLRB held at VSS while VDDG rises.
+# Each plate reaches its net through a Metal5 tab or a TopMetal1 tab and a via stack.
+set cx [expr {$x + 0.5}]
+proc cap {name x y} {
+    global cell
+    box $x $y $x $y
+    magic::gencell sg13g2::cap_cmim $name w 3 l 3 m 1
+    select cell $name
+    cellname rename [instance list celldef] ${cell}_[string tolower $name]
+    select clear
+}
+proc stack {x y top} {
+    kusl::rect metal2 $x $y [expr {$x + 0.4}] [expr {$y + 0.4}]
+    foreach via [lrange {via2 via3 via4 via5} 0 [expr {$top - 3}]] {
+        kusl::rect $via $x $y [expr {$x + 0.4}] [expr {$y + 0.4}]
+    }
+}
+proc topvia {x y} {
+    kusl::rect metal5 $x $y [expr {$x + 1.64}] [expr {$y + 1.64}]
+    kusl::rect metal6 $x $y [expr {$x + 1.64}] [expr {$y + 1.64}]
+    kusl::rect via5 [expr {$x + 0.42}] [expr {$y + 0.42}] [expr {$x + 1.22}] [expr {$y + 1.22}]
+}
+cap XCUP $cx 11.0
+kusl::rect metal5 [expr {$cx + 1.5}] 15.0 [expr {$cx + 2.5}] 18.9
+kusl::rect metal2 $clear_x 18.3 [expr {$cx + 2.2}] 18.56
+stack [expr {$cx + 1.8}] 18.3 5
+kusl::rect metal6 [expr {$cx + 0.8}] 14.0 [expr {$cx + 2.44}] 24.2
+topvia [expr {$cx + 0.8}] 22.56
+stack [expr {$cx + 1.42}] 23.65 5
+set dx [expr {$cx + 6.0}]
+cap XCDOWN $dx 11.0
+kusl::rect metal5 [expr {$dx + 1.5}] -1.2 [expr {$dx + 2.5}] 11.2
+stack [expr {$dx + 1.8}] -0.95 5
+kusl::rect metal6 [expr {$dx + 0.8}] 14.0 [expr {$dx + 2.44}] 18.94
+topvia [expr {$dx + 0.8}] 17.3
+kusl::rect metal2 [expr {$clear_x + 0.5}] 17.8 [expr {$dx + 1.9}] 18.06
+stack [expr {$dx + 1.42}] 17.66 5
+set right [expr {$dx + 4.7}]
+
+# Cross-group bars and supply rails
+dict for {net y} $top {
+    kusl::rect metal2 -0.2 $y $right [expr {$y + 0.26}]
+}
+kusl::pin VSS metal2 0 -1.0 $right -0.5
+kusl::pin VDDG metal2 0 $rail_y $right [expr {$rail_y + 0.5}]
+kusl::pin CLK metal2 0 21.6 0.6 21.86 input
+kusl::pin RST metal2 0 20.6 0.6 20.86 output
+kusl::pin EN_B metal2 0 21.1 0.6 21.36 output
+kusl::pin FIRE metal2 0 22.1 0.6 22.36 output
+dict for {net place} $pins {
+    lassign $place x y
+    kusl::pin $net metal2 $x $y [expr {$x + 0.6}] [expr {$y + 0.26}]
+}
+
+save $cell
+writeall force
+gds write $cell.gds
+quit -noprompt
