@@ -82,6 +82,7 @@ proc kusl::bars {} {
         lassign $span x1 x2
         kusl::rect metal2 [expr {$x1 - 0.05}] $key [expr {$x2 + 0.05}] [expr {$key + 0.26}]
     }
+    set kusl::spans [dict create]
 }
 
 # One finger row whose source/drain columns drop to the bars below and whose gates rise to the bars above
