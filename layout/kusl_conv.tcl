@@ -36,7 +36,7 @@ set y_above_cross [expr {$cross_y + 1.75}]
 
 set left -2.2
 set right 8.6
-set strap_x [dict create REF -1.1 DEC -0.6 TAIL 7.9]
+set strap_x [dict create DEC -1.1 REF -0.6 TAIL 7.9]
 
 # Connect every Metal1 end to its bar with a via
 proc tap_bar {x1 x2 ybar} {
@@ -93,7 +93,7 @@ foreach net {REF DEC} {
 # Reset switches: drains down to their bars, sources to a P-tap beside each
 set rst_y 0
 set vss_y -1.9
-foreach {dev x net ybar} {XRST2 -5.2 REF -1.0 XRST1 -3.2 DEC -0.5} {
+foreach {dev x net ybar} {XRST1 -5.2 DEC -1.0 XRST2 -3.2 REF -0.5} {
     kusl::device $cell $dev $nm 0.5 0.13 1 $x $rst_y
     lassign [kusl::column $nm 0.5 0.13 0] x1 y1 x2 y2
     kusl::rect metal1 [expr {$x + $x1}] [expr {$ybar - 0.05}] [expr {$x + $x2}] $y2
