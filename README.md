@@ -31,7 +31,7 @@ comes from the schematic netlists with estimated wire loads: the core is not dra
 the specification states after extraction are still to be judged on the extracted core. Empty cells are
 corners at which the row is not stated; latch_offset_sigma is the sigma of 30 fixed-seed
 samples at tt. Pending rows are listed in `signoff/pending`.
-`python3 docs/results.py` writes this table from a run's `spec/values.csv`.
+`python3 doc/results.py` writes this table from a run's `spec/values.csv`.
 
 | row | limit | unit | tt | ss_cold | ff_hot | sf_hot | fs_cold | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -165,6 +165,6 @@ come from the frontend bench in the same CI run as the table above.
 
 ## Documents
 
-- `docs/failures.md`: the design failures met on the way, with cause and fix.
+- `doc/failures.md`: the design failures met on the way, with cause and fix.
 - `doc/design_review.rst`: the design review's findings, and the run that shows each fix.
 - `signoff/pending`: the rows not met yet and the parts not built yet.
