@@ -1,0 +1,204 @@
+# KUSL core layout
+
+source [file join [file dirname [info script]] kusl_layout.tcl]
+set cell kusl_core
+drc off
+load $cell -force
+
+# Place a leaf with its own origin at x y
+proc place {name leaf x y} {
+    getcell $leaf child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
+# Wires on the routing layers, centred on their line; vias centred on a point
+proc m3 {x y1 y2 {w 0.3}} {
+    kusl::rect metal3 [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
+}
+proc m3h {y x1 x2 {w 0.3}} {
+    kusl::rect metal3 [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
+}
+proc m4 {y x1 x2 {w 0.3}} {
+    kusl::rect metal4 [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
+}
+proc cut {layer x y {w 0.3} {h 0.3}} {
+    kusl::rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+# A pin reached from above: via2 onto the leaf's Metal2, and via3 when Metal4 arrives
+proc drop {x y {up 3} {w 0.3}} {
+    cut via2 $x $y $w 0.26
+    if {$up == 4} { cut via3 $x $y 0.4 0.4 }
+}
+
+# Route from pin a to pin b: Metal3 up or down at xa to y, Metal4 across to xb, Metal3 to b
+proc route {xa ya y xb yb} {
+    drop $xa $ya
+    drop $xb $yb
+    m3 $xa $ya $y
+    cut via3 $xa $y
+    m4 $y $xa $xb
+    cut via3 $xb $y
+    m3 $xb $y $yb
+}
+
+# Leaves, read from their own GDS so that every layer stays as drawn and checked
+gds readonly true
+gds rescale false
+foreach leaf {kusl_timing kusl_isrc kusl_conv kusl_sa kusl_adrv kusl_tree kusl_ref} {
+    gds read $leaf.gds
+}
+load $cell
+place xtiming kusl_timing 1.0 1.2
+place xisrc kusl_isrc 6.7 28.3
+place xconv kusl_conv 35.0 37.0
+place xsa kusl_sa 47.0 28.3
+place xadrv kusl_adrv 0.0 51.5
+place xtree kusl_tree 17.79 56.0
+place xref kusl_ref 55.5 56.0
+
+# DEC and REF: a pair from the trees to the converter, then across to the StrongARM and
+# to the reference's copy leg, between two grounded Metal4 shields
+m3 34.03 57.85 47.57 0.26
+drop 34.03 57.85
+drop 34.03 47.67 3 0.26
+m3 35.67 57.85 52.5 0.26
+m3h 52.5 35.67 34.53 0.26
+m3 34.53 52.5 47.57 0.26
+drop 35.67 57.85
+drop 34.53 47.67 3 0.26
+cut via3 34.03 51.0
+m4 51.0 34.03 56.1
+cut via3 50.5 51.0
+m3 50.5 51.0 47.03
+drop 50.5 47.03
+cut via3 56.1 51.0
+m3 56.1 51.0 57.17
+drop 56.1 57.17
+cut via3 34.53 51.6
+m4 51.6 34.53 54.1
+cut via3 54.1 51.6
+m3 54.1 51.6 47.53
+drop 54.1 47.53
+foreach y {50.4 52.2} {
+    m4 $y 33.5 59.2
+    cut via3 40.0 $y
+    cut via3 59.2 $y
+}
+
+# Current source to converter, clock-derived controls down to the timing block
+drop 26.7 36.73 4
+m4 36.73 26.7 43.08
+cut via3 43.08 36.73
+m3 43.08 36.73 47.7
+drop 43.08 47.7
+drop 26.7 43.43 4
+m4 43.43 26.7 28.6
+cut via3 28.6 43.43
+m3 28.6 43.43 22.43
+drop 28.6 22.43
+drop 26.7 49.43 4
+m4 49.43 26.7 28.0
+cut via3 28.0 49.43
+m3 28.0 49.43 10.53
+cut via3 28.0 10.53
+m4 10.53 28.0 41.59
+drop 41.59 10.53 4
+drop 26.7 42.43 4
+m4 42.43 26.7 14.72
+cut via3 14.72 42.43
+m3 14.72 42.43 19.13
+drop 14.72 19.13
+drop 29.7 38.33
+m3 29.7 38.33 21.93
+drop 29.7 21.93
+
+# FIRE_B from the timing block up the gap between converter and StrongARM
+drop 13.22 3.83 4
+m4 3.83 13.22 44.0
+cut via3 44.0 3.83
+m3 44.0 3.83 48.53
+m3h 48.53 44.0 44.9
+drop 44.9 48.53
+
+# Select lines: address drivers to the tree, one Metal3 column each
+set column 12.6
+foreach {net ya yt} {
+    SELB3 52.55 59.84  SELB2 53.35 63.57  SEL3 54.15 60.64  SEL2 54.95 64.37
+    SEL1 55.75 68.1  SEL0 56.55 71.83  SELB1 57.35 67.3  SELB0 58.15 71.03
+} {
+    drop 11.77 $ya 4
+    m4 $ya 11.77 $column
+    cut via3 $column $ya
+    m3 $column $ya $yt
+    cut via3 $column $yt
+    m4 $yt $column 18.04
+    drop 18.04 $yt 4
+    kusl::pin $net metal3 [expr {$column - 0.15}] [expr {($ya + $yt) / 2}] [expr {$column + 0.15}] [expr {($ya + $yt) / 2 + 0.6}]
+    set column [expr {$column + 0.6}]
+}
+
+# Junction landing pads on Metal5
+proc pad {net x y} {
+    cut via2 $x $y 0.3 0.26
+    cut via3 $x $y 0.4 0.4
+    cut via4 $x $y 0.4 0.4
+    kusl::pin $net metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+}
+for {set i 0} {$i < 16} {incr i} {
+    pad BL$i [expr {19.45 + 1.87 * $i}] 72.39
+}
+pad RT 49.37 72.39
+pad SL 56.87 72.85
+pad RB 64.25 72.85
+m3 49.37 72.39 74.0
+cut via3 49.37 74.0
+m4 74.0 49.37 60.65
+cut via3 60.65 74.0
+m3 60.65 74.0 72.85
+drop 60.65 72.85
+
+# Supply straps on Metal3 across the leaves' rails
+proc strap {net x ys} {
+    set ys [lsort -real $ys]
+    kusl::rect metal3 [expr {$x - 0.4}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.4}] [expr {[lindex $ys end] + 0.2}]
+    foreach y $ys {
+        cut via2 $x $y 0.6 0.26
+    }
+}
+strap VSS 9.0 {0.45 27.55 51.75}
+strap VDDG 10.2 {25.05 35.73 59.05}
+strap VSS 40.0 {0.45 35.23 56.25}
+strap VDDG 41.4 {25.05 48.48 57.05}
+strap VSS 59.2 {0.45 27.55 56.3 72.0}
+strap VDDG 56.9 {25.05 49.45 69.4}
+
+# Ports of the core that no pad above names
+kusl::pin VSS metal3 8.6 2.0 9.4 2.6
+kusl::pin VDDG metal3 9.8 26.0 10.6 26.6
+drop 3.0 22.93
+kusl::pin CLK metal3 2.8 22.73 3.2 23.13 input
+drop 4.5 23.43
+kusl::pin FIRE metal3 4.3 23.23 4.7 23.63 output
+drop 0.47 39.57
+kusl::pin IBIAS metal3 0.27 39.37 0.67 39.77
+cut via2 5.0 50.55 0.6 0.4
+cut via2 6.0 50.55 0.6 0.4
+kusl::pin VDD metal3 4.5 50.25 6.5 50.85
+kusl::pin SLEEP metal3 27.85 30.0 28.15 30.6 input
+foreach {net y} {A3 54.15 A2 54.95 A1 55.75 A0 56.55} {
+    drop 0.25 $y
+    kusl::pin $net metal3 0.05 [expr {$y - 0.2}] 0.45 [expr {$y + 0.2}] input
+}
+foreach {net x} {SCR_AP 67.13 SCR_P 67.955} {
+    drop $x 70.73
+    kusl::pin $net metal3 [expr {$x - 0.2}] 70.53 [expr {$x + 0.2}] 70.93 input
+}
+kusl::pin DEC metal3 33.9 53.0 34.16 53.6
+kusl::pin REF metal3 35.54 54.0 35.8 54.6
+
+save $cell
+writeall force
+gds write $cell.gds
+quit -noprompt
