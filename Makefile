@@ -24,6 +24,7 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl layout/kusl_layout.tcl
 	@mkdir -p $(@D)
+	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
 	python3 layout/extblock.py $@

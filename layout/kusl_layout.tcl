@@ -89,6 +89,8 @@ proc kusl::bars {} {
 proc kusl::row {cell name type w l nf x y columns gates below above} {
     kusl::device $cell $name $type $w $l $nf $x $y
     for {set k 0} {$k <= $nf} {incr k} {
+        # a column named - is a node inside a series stack, left unwired
+        if {[lindex $columns $k] eq "-"} { continue }
         lassign [kusl::column $type $w $l $k] x1 y1 x2 y2
         set yb [dict get $below [lindex $columns $k]]
         kusl::rect metal1 [expr {$x + $x1}] [expr {$yb - 0.05}] [expr {$x + $x2}] [expr {$y + $y1}]
@@ -109,6 +111,56 @@ proc kusl::strap {x ys} {
     foreach y $ys {
         kusl::via $x $y [expr {$x + 0.26}]
     }
+}
+
+# One group of logic: an NMOS row and a PMOS row with four bands of bars (NMOS columns, NMOS gates,
+# PMOS columns, PMOS gates, bottom up at the heights in levels, rows at nmos_y and pmos_y), devices left to right after the straps.
+# A strap joins each listed net's bars, and rises to the shared bar in cross where the net leaves the group.
+# Returns the next free x and the strap of each net.
+proc kusl::group {cell x0 levels bands nmos pmos straps {cross {}}} {
+    dict with levels {}
+    lassign $bands a b c d
+    set below_n [kusl::band $low $a]
+    set above_n [kusl::band $gates $b]
+    set below_p [kusl::band $high $c]
+    set above_p [kusl::band $tops $d]
+    set x [expr {$x0 + 0.5 * [llength $straps] + 0.2}]
+    set start $x
+    foreach {name w l nf columns gate} $nmos {
+        kusl::row $cell $name sg13_lv_nmos $w $l $nf $x $nmos_y $columns $gate $below_n $above_n
+        set x [expr {$x + $nf * ($l + 0.38) + 0.3 + 0.4}]
+    }
+    set nmos_end $x
+    set x $start
+    foreach {name w l nf columns gate} $pmos {
+        kusl::row $cell $name sg13_lv_pmos $w $l $nf $x $pmos_y $columns $gate $below_p $above_p
+        set x [expr {$x + $nf * ($l + 0.38) + 0.92}]
+    }
+    set end [expr {max($x, $nmos_end)}]
+    set sx $x0
+    set found [dict create]
+    foreach net $straps {
+        dict set found $net $sx
+        set ys {}
+        foreach band [list $below_n $above_n $below_p $above_p $cross] {
+            if {[dict exists $band $net]} { lappend ys [dict get $band $net] }
+        }
+        kusl::strap $sx $ys
+        set sx [expr {$sx + 0.5}]
+    }
+
+    # Taps: substrate to VSS, N-well to VDDG
+    kusl::rect psd $end [expr {$nmos_y + 0.1}] [expr {$end + 0.5}] [expr {$nmos_y + 0.9}]
+    kusl::rect psc [expr {$end + 0.07}] [expr {$nmos_y + 0.17}] [expr {$end + 0.43}] [expr {$nmos_y + 0.83}]
+    kusl::strap [expr {$end + 0.1}] [list -1.0 [dict get $below_n VSS]]
+    kusl::rect metal1 [expr {$end + 0.1}] [dict get $below_n VSS] [expr {$end + 0.4}] [expr {$nmos_y + 0.9}]
+    kusl::rect nwell [expr {$start - 0.3}] [expr {$pmos_y - 0.3}] [expr {$end + 0.9}] [expr {$tops - 0.1}]
+    kusl::rect nsd [expr {$end + 0.05}] [expr {$pmos_y + 0.4}] [expr {$end + 0.55}] [expr {$pmos_y + 1.4}]
+    kusl::rect nsc [expr {$end + 0.12}] [expr {$pmos_y + 0.47}] [expr {$end + 0.48}] [expr {$pmos_y + 1.33}]
+    kusl::strap [expr {$end + 0.16}] [list [dict get $below_p VDDG] $rail]
+    kusl::rect metal1 [expr {$end + 0.12}] [expr {$pmos_y + 0.4}] [expr {$end + 0.46}] [expr {$pmos_y + 1.4}]
+    kusl::bars
+    return [list [expr {$end + 1.5}] $found]
 }
 
 # Label a port on metal over the current box

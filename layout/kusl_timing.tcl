@@ -13,51 +13,11 @@ set top [dict create RST 20.6 EN_B 21.1 CLK 21.6 FIRE 22.1]
 set rail_y 23.6
 set strapx [dict create]
 
-# One group: NMOS row, PMOS row and their four bands; devices left to right after the straps.
-# A strap joins each listed net's bars, and rises to the top band where the net leaves the group.
+set levels [dict create low 0.0 nmos_y $nmos_y gates 7.2 high 10.0 pmos_y $pmos_y tops 17.8 rail $rail_y]
 proc group {x0 bands nmos pmos straps} {
-    global cell nm pm nmos_y pmos_y top rail_y
-    lassign $bands a b c d
-    set low [kusl::band 0.0 $a]
-    set gates [kusl::band 7.2 $b]
-    set high [kusl::band 10.0 $c]
-    set tops [kusl::band 17.8 $d]
-    set x [expr {$x0 + 0.5 * [llength $straps] + 0.2}]
-    set start $x
-    foreach {name w l nf columns gate} $nmos {
-        kusl::row $cell $name $nm $w $l $nf $x $nmos_y $columns $gate $low $gates
-        set x [expr {$x + $nf * ($l + 0.38) + 0.3 + 0.4}]
-    }
-    set nmos_end $x
-    set x $start
-    foreach {name w l nf columns gate} $pmos {
-        kusl::row $cell $name $pm $w $l $nf $x $pmos_y $columns $gate $high $tops
-        set x [expr {$x + $nf * ($l + 0.38) + 0.92}]
-    }
-    set end [expr {max($x, $nmos_end)}]
-    set sx $x0
-    foreach net $straps {
-        dict set ::strapx $net $sx
-        set ys {}
-        foreach band [list $low $gates $high $tops $top] {
-            if {[dict exists $band $net]} { lappend ys [dict get $band $net] }
-        }
-        kusl::strap $sx $ys
-        set sx [expr {$sx + 0.5}]
-    }
-
-    # Taps: substrate to VSS, N-well to VDDG
-    kusl::rect psd $end [expr {$nmos_y + 0.1}] [expr {$end + 0.5}] [expr {$nmos_y + 0.9}]
-    kusl::rect psc [expr {$end + 0.07}] [expr {$nmos_y + 0.17}] [expr {$end + 0.43}] [expr {$nmos_y + 0.83}]
-    kusl::strap [expr {$end + 0.1}] [list -1.0 [dict get $low VSS]]
-    kusl::rect metal1 [expr {$end + 0.1}] 0.0 [expr {$end + 0.4}] [expr {$nmos_y + 0.9}]
-    kusl::rect nwell [expr {$start - 0.3}] [expr {$pmos_y - 0.3}] [expr {$end + 0.9}] [expr {$pmos_y + 3.9}]
-    kusl::rect nsd [expr {$end + 0.05}] [expr {$pmos_y + 0.4}] [expr {$end + 0.55}] [expr {$pmos_y + 1.4}]
-    kusl::rect nsc [expr {$end + 0.12}] [expr {$pmos_y + 0.47}] [expr {$end + 0.48}] [expr {$pmos_y + 1.33}]
-    kusl::strap [expr {$end + 0.16}] [list [dict get $high VDDG] $rail_y]
-    kusl::rect metal1 [expr {$end + 0.12}] [expr {$pmos_y + 0.4}] [expr {$end + 0.46}] [expr {$pmos_y + 1.4}]
-    kusl::bars
-    return [expr {$end + 1.5}]
+    lassign [kusl::group $::cell $x0 $::levels $bands $nmos $pmos $straps $::top] end found
+    set ::strapx [dict merge $::strapx $found]
+    return $end
 }
 
 # Clock buffers: CLKB, CLKD, then RST and EN_B from CLKD
