@@ -36,13 +36,19 @@ proc kusl::shift {type} {
 proc kusl::column {type w l k} {
     lassign [kusl::shift $type] dx dy
     set x [expr {0.02 + $k * ($l + 0.38) + $dx}]
-    return [list $x [expr {0.25 + $dy}] [expr {$x + 0.26}] [expr {$w + 0.11 + $dy}]]
+    # the generator widens a finger narrower than 0.3 um around its contacts, centred on it
+    set narrow [expr {max(0.0, (0.3 - $w) / 2)}]
+    set y1 [expr {0.25 + $dy - $narrow}]
+    set y2 [expr {$y1 + max($w, 0.3) - 0.14}]
+    return [list $x $y1 [expr {$x + 0.26}] $y2]
 }
 
 proc kusl::gate {type w l k} {
     lassign [kusl::shift $type] dx dy
-    set x [expr {0.21 + $l / 2.0 + $k * ($l + 0.38) + $dx}]
-    return [list $x [expr {$w + 0.32 + $dy}] [expr {$x + 0.26}] [expr {$w + 0.48 + $dy}]]
+    set narrow [expr {$w < 0.3 ? 0.03 : 0.0}]
+    set x [expr {0.21 + $l / 2.0 + $k * ($l + 0.38) + $dx + $narrow}]
+    set y [expr {max($w, 0.3) + 0.32 + $dy - max(0.0, (0.3 - $w) / 2)}]
+    return [list $x $y [expr {$x + 0.26}] [expr {$y + 0.16}]]
 }
 
 # Metal2 bars of one band, 0.26 um wide on a 0.5 um pitch, bottom up from y; returns net -> y.
@@ -89,9 +95,12 @@ proc kusl::bars {} {
 proc kusl::row {cell name type w l nf x y columns gates below above} {
     kusl::device $cell $name $type $w $l $nf $x $y
     for {set k 0} {$k <= $nf} {incr k} {
-        # a column named - is a node inside a series stack, left unwired
-        if {[lindex $columns $k] eq "-"} { continue }
         lassign [kusl::column $type $w $l $k] x1 y1 x2 y2
+        # a column named - is a node inside a series stack: unwired, its Metal1 grown to the least area
+        if {[lindex $columns $k] eq "-"} {
+            kusl::rect metal1 [expr {$x + $x1}] [expr {$y + $y1 - 0.3}] [expr {$x + $x2}] [expr {$y + $y2}]
+            continue
+        }
         set yb [dict get $below [lindex $columns $k]]
         kusl::rect metal1 [expr {$x + $x1}] [expr {$yb - 0.05}] [expr {$x + $x2}] [expr {$y + $y1}]
         kusl::via [expr {$x + $x1}] $yb [expr {$x + $x2}]
