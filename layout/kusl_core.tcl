@@ -46,7 +46,7 @@ proc route {xa ya y xb yb} {
 # Leaves, read from their own GDS so that every layer stays as drawn and checked
 gds readonly true
 gds rescale false
-foreach leaf {kusl_timing kusl_isrc kusl_conv kusl_sa kusl_adrv kusl_tree kusl_ref} {
+foreach leaf {kusl_timing kusl_isrc kusl_conv kusl_sa kusl_sr kusl_adrv kusl_tree kusl_ref} {
     gds read $leaf.gds
 }
 load $cell
@@ -54,6 +54,7 @@ place xtiming kusl_timing 1.0 1.2
 place xisrc kusl_isrc 6.7 28.3
 place xconv kusl_conv 35.0 37.0
 place xsa kusl_sa 47.0 28.3
+place xsr kusl_sr 61.0 28.3
 place xadrv kusl_adrv 0.0 51.5
 place xtree kusl_tree 17.79 56.0
 place xref kusl_ref 55.5 56.0
@@ -83,8 +84,8 @@ m3 54.1 51.6 47.53
 drop 54.1 47.53
 foreach y {50.4 52.2} {
     m4 $y 33.5 59.2
-    cut via3 40.0 $y
-    cut via3 59.2 $y
+    cut via3 38.7 $y
+    cut via3 58.9 $y
 }
 
 # Current source to converter, clock-derived controls down to the timing block
@@ -121,6 +122,25 @@ cut via3 44.0 3.83
 m3 44.0 3.83 48.53
 m3h 48.53 44.0 44.9
 drop 44.9 48.53
+
+# StrongARM outputs and the power-up clear into the SR latch
+drop 44.9 32.98 4
+m4 32.98 44.9 64.85 0.26
+cut via3 64.85 32.98
+m3 64.85 32.98 35.83
+drop 64.85 35.83
+drop 59.62 32.48
+m3 59.62 32.48 31.9
+cut via3 59.62 31.9
+m4 31.9 59.62 65.45 0.26
+cut via3 65.45 31.9
+m3 65.45 31.9 36.83
+drop 65.45 36.83
+drop 39.59 1.83 4
+m4 1.83 39.59 64.3
+cut via3 64.3 1.83
+m3 64.3 1.83 35.33
+drop 64.3 35.33
 
 # Select lines: address drivers to the tree, one Metal3 column each
 set column 12.6
@@ -160,18 +180,20 @@ m3 60.65 74.0 72.85
 drop 60.65 72.85
 
 # Supply straps on Metal3 across the leaves' rails
-proc strap {net x ys} {
+proc strap {net x ys {w 0.8}} {
     set ys [lsort -real $ys]
-    kusl::rect metal3 [expr {$x - 0.4}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.4}] [expr {[lindex $ys end] + 0.2}]
+    kusl::rect metal3 [expr {$x - $w / 2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + $w / 2}] [expr {[lindex $ys end] + 0.2}]
     foreach y $ys {
-        cut via2 $x $y 0.6 0.26
+        cut via2 $x $y [expr {$w - 0.2}] 0.26
     }
 }
 strap VSS 9.0 {0.45 27.55 51.75}
 strap VDDG 10.2 {25.05 35.73 59.05}
-strap VSS 40.0 {0.45 35.23 56.25}
+strap VSS 38.7 {0.45 35.23 56.25}
 strap VDDG 41.4 {25.05 48.48 57.05}
-strap VSS 59.2 {0.45 27.55 56.3 72.0}
+strap VSS 58.9 {0.45 27.55 56.3 72.0} 0.5
+strap VSS 70.1 {27.55 56.3} 0.5
+strap VDDG 69.3 {50.95 69.4} 0.5
 strap VDDG 56.9 {25.05 49.45 69.4}
 
 # Ports of the core that no pad above names
@@ -195,6 +217,8 @@ foreach {net x} {SCR_AP 67.13 SCR_P 67.955} {
     drop $x 70.73
     kusl::pin $net metal3 [expr {$x - 0.2}] 70.53 [expr {$x + 0.2}] 70.93 input
 }
+drop 63.6 32.43
+kusl::pin RD metal3 63.4 32.23 63.8 32.63 output
 kusl::pin DEC metal3 33.9 53.0 34.16 53.6
 kusl::pin REF metal3 35.54 54.0 35.8 54.6
 
