@@ -16,7 +16,7 @@ set strapx [dict create]
 set levels [dict create low 0.0 nmos_y $nmos_y gates 7.2 high 10.0 pmos_y $pmos_y tops 17.8 rail $rail_y]
 proc group {x0 bands nmos pmos straps} {
     lassign [kusl::group $::cell $x0 $::levels $bands $nmos $pmos $straps $::top] end found
-    set ::strapx [dict merge $::strapx $found]
+    dict for {net x} $found { dict lappend ::strapx $net $x }
     return $end
 }
 
@@ -33,26 +33,8 @@ set x [group 0 {{VSS CLKB CLKD RST EN_B} {CLK CLKB CLKD} {CLKB CLKD RST EN_B VDD
     XPENB 2 0.13 1 {EN_B VDDG} {CLKD}
 } {CLK CLKB CLKD RST EN_B}]
 
-# Replica branch, trip inverter and the FIRE drivers
-set replica_x $x
-set x [group $x {{VSS REP TRIPB FIRE FIRED FIRE_B} {RST REP TRIPB FIRED} {VDDG SRC REP TRIPB FIRE FIRED FIRE_B} {VBP EN_B REP TRIPB FIRED}} {
-    XNREP 0.5 0.13 1 {REP VSS} {RST}
-    XNCAP 1.5 0.5 1 {VSS VSS} {REP}
-    XNTRIP 1 0.13 1 {TRIPB VSS} {REP}
-    XNFIRE 0.3 0.13 1 {FIRE VSS} {TRIPB}
-    XNMID 1 0.13 1 {FIRED VSS} {TRIPB}
-    XNFIREB 3 0.13 1 {FIRE_B VSS} {FIRED}
-} {
-    XPSRC 2 1 2 {SRC VDDG SRC} {VBP VBP}
-    XPSW 1 0.13 1 {REP SRC} {EN_B}
-    XPTRIP 2 0.13 2 {TRIPB VDDG TRIPB} {REP REP}
-    XPFIRE 0.5 0.13 1 {FIRE VDDG} {TRIPB}
-    XPMID 2 0.13 1 {FIRED VDDG} {TRIPB}
-    XPFIREB 3 0.13 2 {FIRE_B VDDG FIRE_B} {FIRED FIRED}
-} {REP TRIPB FIRED FIRE FIRE_B RST EN_B VBP}]
-set pins [dict create FIRE_B [list [dict get $strapx FIRE_B] 2.5] VBP [list [dict get $strapx VBP] 17.8]]
-
-# Replica resistor: eight 20 um rppd segments in series, REP at the first bottom end, VSS at the last
+# Replica resistor: eight 20 um rppd segments in series, VSS at the first bottom end and REP at the
+# last, beside the replica's own devices so that REP stays short
 set rx [expr {$x + 0.2}]
 set ry 0.45
 for {set k 0} {$k < 8} {incr k} {
@@ -71,13 +53,31 @@ for {set k 0} {$k < 7} {incr k} {
         kusl::rect metal1 $sx [expr {$ry + 0.07}] [expr {$sx + 1.76}] [expr {$ry + 0.23}]
     }
 }
-kusl::rect metal1 [expr {$rx + 0.02}] 0.45 [expr {$rx + 0.48}] 0.81
-kusl::rect via1 [expr {$rx + 0.02}] 0.5 [expr {$rx + 0.48}] 0.76
-kusl::rect metal2 [expr {$replica_x + 0.45}] 0.5 [expr {$rx + 0.53}] 0.76
+kusl::rect metal1 [expr {$rx + 0.02}] -1.05 [expr {$rx + 0.48}] [expr {$ry + 0.23}]
+kusl::rect via1 [expr {$rx + 0.02}] -1.0 [expr {$rx + 0.48}] -0.5
 set last [expr {$rx + 1.3 * 7 + 0.02}]
-kusl::rect metal1 $last -1.05 [expr {$last + 0.46}] [expr {$ry + 0.23}]
-kusl::rect via1 $last -1.0 [expr {$last + 0.46}] -0.5
-set x [expr {$last + 1.5}]
+set x [expr {$last + 0.9}]
+kusl::rect metal1 $last 0.45 [expr {$last + 0.46}] 0.81
+kusl::rect via1 $last 0.5 [expr {$last + 0.46}] 0.76
+kusl::rect metal2 [expr {$last - 0.05}] 0.5 [expr {$x + 0.31}] 0.76
+
+# Replica branch, trip inverter and the FIRE drivers
+set x [group $x {{VSS REP TRIPB FIRE FIRED FIRE_B} {RST REP TRIPB FIRED} {VDDG SRC REP TRIPB FIRE FIRED FIRE_B} {VBP EN_B REP TRIPB FIRED}} {
+    XNREP 0.5 0.13 1 {REP VSS} {RST}
+    XNCAP 1.5 0.5 1 {VSS VSS} {REP}
+    XNTRIP 1 0.13 1 {TRIPB VSS} {REP}
+    XNFIRE 0.3 0.13 1 {FIRE VSS} {TRIPB}
+    XNMID 1 0.13 1 {FIRED VSS} {TRIPB}
+    XNFIREB 3 0.13 1 {FIRE_B VSS} {FIRED}
+} {
+    XPSW 1 0.13 1 {REP SRC} {EN_B}
+    XPTRIP 2 0.13 2 {TRIPB VDDG TRIPB} {REP REP}
+    XPSRC 2 1 2 {SRC VDDG SRC} {VBP VBP}
+    XPFIRE 0.5 0.13 1 {FIRE VDDG} {TRIPB}
+    XPMID 2 0.13 1 {FIRED VDDG} {TRIPB}
+    XPFIREB 3 0.13 2 {FIRE_B VDDG FIRE_B} {FIRED FIRED}
+} {REP TRIPB FIRED FIRE FIRE_B RST EN_B VBP}]
+set pins [dict create FIRE_B [list [lindex [dict get $strapx FIRE_B] 0] 2.5] VBP [list [lindex [dict get $strapx VBP] 0] 17.8]]
 
 # Power-up clear: cross-coupled pair, its clear path and the sleep set
 set clear_x $x
@@ -91,8 +91,8 @@ set x [group $x {{VSS CLR CLRB CLEAR} {CLRB CLR FIRE CLK SLEEP} {VDDG CLR CLRB} 
     XPCLR 1 0.13 1 {CLR VDDG} {CLRB}
     XPCLRB 0.3 0.3 1 {CLRB VDDG} {CLR}
 } {CLR CLRB FIRE CLK SLEEP}]
-dict set pins CLR [list [dict get $strapx CLR] 0.5]
-dict set pins SLEEP [list [dict get $strapx SLEEP] 9.2]
+dict set pins CLR [list [lindex [dict get $strapx CLR] 0] 0.5]
+dict set pins SLEEP [list [lindex [dict get $strapx SLEEP] 0] 9.2]
 
 
 # Power-up clear capacitors: CLR pulled toward VDDG, CLRB held at VSS while VDDG rises.
@@ -134,16 +134,14 @@ kusl::rect metal2 [expr {$clear_x + 0.5}] 17.8 [expr {$dx + 1.9}] 18.06
 stack [expr {$dx + 1.42}] 17.66 5
 set right [expr {$dx + 4.7}]
 
-# Cross-group bars and supply rails
+# Cross-group bars between the straps they join, and supply rails
 dict for {net y} $top {
-    kusl::rect metal2 -0.2 $y $right [expr {$y + 0.26}]
+    set xs [lsort -real [dict get $strapx $net]]
+    kusl::rect metal2 [expr {[lindex $xs 0] - 0.05}] $y [expr {[lindex $xs end] + 0.31}] [expr {$y + 0.26}]
+    dict set pins $net [list [lindex $xs 0] $y]
 }
 kusl::pin VSS metal2 0 -1.0 $right -0.5
 kusl::pin VDDG metal2 0 $rail_y $right [expr {$rail_y + 0.5}]
-kusl::pin CLK metal2 0 21.6 0.6 21.86 input
-kusl::pin RST metal2 0 20.6 0.6 20.86 output
-kusl::pin EN_B metal2 0 21.1 0.6 21.36 output
-kusl::pin FIRE metal2 0 22.1 0.6 22.36 output
 dict for {net place} $pins {
     lassign $place x y
     kusl::pin $net metal2 $x $y [expr {$x + 0.6}] [expr {$y + 0.26}]
