@@ -25,10 +25,10 @@ kusl::device $cell XCROSS $pm $cross_w $l 10 0 $cross_y
 
 # Metal2 bars, 0.26 um wide on a 0.5 um pitch
 proc bar_y {base index} { return [expr {$base + 0.5 * $index}] }
-set below_load {REF DEC TAIL}
-set above_load {DEC REF TAIL}
-set below_cross {TAIL DEC REF}
-set above_cross {TAIL DEC REF}
+set below_load {DEC TAIL REF}
+set above_load {DEC TAIL REF}
+set below_cross {DEC TAIL REF}
+set above_cross {DEC TAIL REF}
 set y_below_load 1.7
 set y_above_load [expr {$load_y + 1.45}]
 set y_below_cross [expr {$y_above_load + 1.7}]
@@ -36,7 +36,7 @@ set y_above_cross [expr {$cross_y + 1.75}]
 
 set left -2.2
 set right 8.6
-set strap_x [dict create DEC -1.1 REF -0.6 TAIL 7.9]
+set strap_x [dict create DEC -2.24 REF -0.6 TAIL 7.9]
 
 # Connect every Metal1 end to its bar with a via
 proc tap_bar {x1 x2 ybar} {
@@ -93,7 +93,7 @@ foreach net {REF DEC} {
 # Reset switches: drains down to their bars, sources to a P-tap beside each
 set rst_y 0
 set vss_y -1.9
-foreach {dev x net ybar} {XRST1 -5.2 DEC -1.0 XRST2 -3.2 REF -0.5} {
+foreach {dev x net ybar} {XRST1 -6.7 DEC -1.0 XRST2 -4.7 REF -0.5} {
     kusl::device $cell $dev $nm 0.5 0.13 1 $x $rst_y
     lassign [kusl::column $nm 0.5 0.13 0] x1 y1 x2 y2
     kusl::rect metal1 [expr {$x + $x1}] [expr {$ybar - 0.05}] [expr {$x + $x2}] $y2
@@ -111,11 +111,11 @@ foreach {dev x net ybar} {XRST1 -5.2 DEC -1.0 XRST2 -3.2 REF -0.5} {
     kusl::rect metal1 [expr {$x + $x1}] $y1 [expr {$x + $x2}] 1.51
     tap_bar [expr {$x + $x1}] [expr {$x + $x2}] 1.2
 }
-kusl::rect metal2 -5.5 1.2 -2.5 1.46
+kusl::rect metal2 -7.0 1.2 -4.0 1.46
 
 # Ports: DEC and REF on top for the tree, TAIL beside them, supplies on Metal2 rails
-kusl::pin VSS metal2 -5.5 $vss_y $right [expr {$vss_y + 0.26}]
-kusl::pin RST metal2 -5.5 1.2 -5.1 1.46 input
+kusl::pin VSS metal2 -7.0 $vss_y $right [expr {$vss_y + 0.26}]
+kusl::pin RST metal2 -7.0 1.2 -6.6 1.46 input
 foreach net {REF DEC} {
     set xs [dict get $strap_x $net]
     kusl::rect via1 $xs [expr {$top_y - 0.56}] [expr {$xs + 0.26}] $top_y
@@ -123,7 +123,7 @@ foreach net {REF DEC} {
 }
 kusl::rect via1 7.9 [expr {$top_y - 0.5}] 8.26 $top_y
 kusl::pin TAIL metal2 7.9 [expr {$top_y - 0.5}] 8.26 $top_y
-kusl::pin VDDG metal2 -5.5 [expr {$top_y + 0.4}] $right [expr {$top_y + 0.66}]
+kusl::pin VDDG metal2 -7.0 [expr {$top_y + 0.4}] $right [expr {$top_y + 0.66}]
 
 save $cell
 writeall force

@@ -52,48 +52,46 @@ foreach leaf {kusl_timing kusl_isrc kusl_conv kusl_sa kusl_sr kusl_adrv kusl_tre
 load $cell
 place xtiming kusl_timing 1.0 1.2
 place xisrc kusl_isrc 6.7 28.3
-place xconv kusl_conv 35.0 37.0
-place xsa kusl_sa 47.0 28.3
-place xsr kusl_sr 61.0 28.3
+place xconv kusl_conv 36.14 37.0
+place xsa kusl_sa 48.5 28.3
+place xsr kusl_sr 62.5 28.3
 place xadrv kusl_adrv 0.0 51.5
 place xtree kusl_tree 17.79 56.0
 place xref kusl_ref 55.5 56.0
 
-# DEC and REF: a pair from the trees to the converter, then across to the StrongARM and
-# to the reference's copy leg, between two grounded Metal4 shields
+# DEC and REF: straight down from the trees to the converter, 1.64 um apart, then across to the
+# StrongARM and to the reference's copy leg, between two grounded Metal4 shields
 m3 34.03 57.85 47.57 0.26
 drop 34.03 57.85
 drop 34.03 47.67 3 0.26
-m3 35.67 57.85 52.5 0.26
-m3h 52.5 35.67 34.53 0.26
-m3 34.53 52.5 47.57 0.26
+m3 35.67 57.85 47.57 0.26
 drop 35.67 57.85
-drop 34.53 47.67 3 0.26
+drop 35.67 47.67 3 0.26
 cut via3 34.03 51.0
-m4 51.0 34.03 56.1
-cut via3 50.5 51.0
-m3 50.5 51.0 47.03
-drop 50.5 47.03
-cut via3 56.1 51.0
-m3 56.1 51.0 57.17
-drop 56.1 57.17
-cut via3 34.53 51.6
-m4 51.6 34.53 54.1
-cut via3 54.1 51.6
-m3 54.1 51.6 47.53
-drop 54.1 47.53
-foreach y {50.4 52.2} {
-    m4 $y 33.5 59.2
+m4 51.0 34.03 56.2
+cut via3 52.0 51.0
+m3 52.0 51.0 47.03
+drop 52.0 47.03
+cut via3 56.2 51.0
+m3 56.2 51.0 57.17
+drop 56.2 57.17
+cut via3 35.67 52.2
+m4 52.2 35.67 55.6
+cut via3 55.6 52.2
+m3 55.6 52.2 47.53
+drop 55.6 47.53
+foreach y {50.0 53.2} {
+    m4 $y 33.5 58.9
     cut via3 37.6 $y
     cut via3 58.9 $y
 }
 
 # Current source to converter, clock-derived controls down to the timing block
 drop 26.7 36.73 4
-m4 36.73 26.7 43.08
-cut via3 43.08 36.73
-m3 43.08 36.73 47.7
-drop 43.08 47.7
+m4 36.73 26.7 44.22
+cut via3 44.22 36.73
+m3 44.22 36.73 47.7
+drop 44.22 47.7
 drop 26.7 43.43 4
 m4 43.43 26.7 13.4
 cut via3 13.4 43.43
@@ -107,44 +105,45 @@ cut via3 28.0 10.53
 m4 10.53 28.0 40.99
 drop 40.99 10.53 4
 drop 26.7 42.43 4
-m4 42.43 26.7 24.94
-cut via3 24.94 42.43
-m3 24.94 42.43 19.13
-drop 24.94 19.13
-drop 29.7 38.33
-m3 29.7 38.33 26.3
-cut via3 29.7 26.3
-m4 26.3 29.7 12.8
+m4 42.43 26.7 21.94
+cut via3 21.94 42.43
+m3 21.94 42.43 20.13
+drop 21.94 20.13
+drop 29.34 38.33
+m3 29.34 38.33 26.3
+cut via3 29.34 26.3
+m4 26.3 29.34 12.8
 cut via3 12.8 26.3
 m3 12.8 26.3 21.93
 drop 12.8 21.93
 
 # FIRE_B from the timing block up the gap between converter and StrongARM
-drop 23.44 3.83 4
-m4 3.83 23.44 44.0
-cut via3 44.0 3.83
-m3 44.0 3.83 48.53
-m3h 48.53 44.0 44.9
-drop 44.9 48.53
+drop 24.94 3.83 4
+m4 3.83 24.94 45.3
+cut via3 45.3 3.83
+m3 45.3 3.83 48.53
+m3h 48.53 45.3 46.4
+drop 46.4 48.53
 
-# StrongARM outputs and the power-up clear into the SR latch
-drop 44.9 32.98 4
-m4 32.98 44.9 64.85 0.26
-cut via3 64.85 32.98
-m3 64.85 32.98 35.83
-drop 64.85 35.83
-drop 59.62 32.48
-m3 59.62 32.48 31.9
-cut via3 59.62 31.9
-m4 31.9 59.62 65.45 0.26
-cut via3 65.45 31.9
-m3 65.45 31.9 36.83
-drop 65.45 36.83
+# StrongARM outputs and the power-up clear into the SR latch. OUTN's Metal4 runs back across the
+# StrongARM as far as OUTP's does, so that both outputs carry the same wire.
+drop 46.4 32.98 4
+m4 32.98 46.4 66.35 0.26
+cut via3 66.35 32.98
+m3 66.35 32.98 35.83
+drop 66.35 35.83
+drop 61.12 32.48
+m3 61.12 32.48 31.9
+cut via3 61.12 31.9
+m4 31.9 46.9 66.95 0.26
+cut via3 66.95 31.9
+m3 66.95 31.9 36.83
+drop 66.95 36.83
 drop 38.99 1.83 4
-m4 1.83 38.99 64.3
-cut via3 64.3 1.83
-m3 64.3 1.83 35.33
-drop 64.3 35.33
+m4 1.83 38.99 65.8
+cut via3 65.8 1.83
+m3 65.8 1.83 35.33
+drop 65.8 35.33
 
 # Select lines: address drivers to the tree, one Metal3 column each
 set column 12.6
@@ -198,7 +197,7 @@ strap VDDG 42.0 {25.05 48.48 57.05}
 strap VSS 58.9 {0.45 27.55 56.3 72.0} 0.5
 strap VSS 70.1 {27.55 56.3} 0.5
 strap VDDG 69.3 {50.95 69.4} 0.5
-strap VDDG 56.9 {25.05 49.45 69.4}
+strap VDDG 57.1 {25.05 49.45 69.4} 0.5
 
 # Ports of the core that no pad above names
 kusl::pin VSS metal3 8.6 2.0 9.4 2.6
@@ -221,9 +220,9 @@ foreach {net x} {SCR_AP 67.13 SCR_P 67.955} {
     drop $x 70.73
     kusl::pin $net metal3 [expr {$x - 0.2}] 70.53 [expr {$x + 0.2}] 70.93 input
 }
-drop 63.6 32.43
-kusl::pin RD metal3 63.4 32.23 63.8 32.63 output
-kusl::pin DEC metal3 33.9 53.0 34.16 53.6
+drop 65.1 32.43
+kusl::pin RD metal3 64.9 32.23 65.3 32.63 output
+kusl::pin DEC metal3 33.9 54.0 34.16 54.6
 kusl::pin REF metal3 35.54 54.0 35.8 54.6
 
 save $cell

@@ -57,12 +57,13 @@ kusl::rect metal1 [expr {$rx + 0.02}] -1.05 [expr {$rx + 0.48}] [expr {$ry + 0.2
 kusl::rect via1 [expr {$rx + 0.02}] -1.0 [expr {$rx + 0.48}] -0.5
 set last [expr {$rx + 1.3 * 7 + 0.02}]
 set x [expr {$last + 0.9}]
-kusl::rect metal1 $last 0.45 [expr {$last + 0.46}] 0.81
-kusl::rect via1 $last 0.5 [expr {$last + 0.46}] 0.76
-kusl::rect metal2 [expr {$last - 0.05}] 0.5 [expr {$x + 0.31}] 0.76
+kusl::rect metal1 $last -0.05 [expr {$last + 0.46}] [expr {$ry + 0.23}]
+kusl::rect via1 $last 0.0 [expr {$last + 0.46}] 0.26
+kusl::rect metal2 [expr {$last - 0.05}] 0.0 [expr {$x + 0.31}] 0.26
 
-# Replica branch, trip inverter and the FIRE drivers
-set x [group $x {{VSS REP TRIPB FIRE FIRED FIRE_B} {RST REP TRIPB FIRED} {VDDG SRC REP TRIPB FIRE FIRED FIRE_B} {VBP EN_B REP TRIPB FIRED}} {
+# Replica branch, trip inverter and the FIRE drivers. REP's bars and strap keep away from TRIPB's,
+# whose opposite swing would add Miller capacitance to the replica node
+set x [group $x {{REP VSS TRIPB FIRE FIRED FIRE_B} {REP RST TRIPB FIRED} {VDDG REP SRC TRIPB FIRE FIRED FIRE_B} {EN_B REP VBP TRIPB FIRED}} {
     XNREP 0.5 0.13 1 {REP VSS} {RST}
     XNCAP 1.5 0.5 1 {VSS VSS} {REP}
     XNTRIP 1 0.13 1 {TRIPB VSS} {REP}
@@ -76,8 +77,8 @@ set x [group $x {{VSS REP TRIPB FIRE FIRED FIRE_B} {RST REP TRIPB FIRED} {VDDG S
     XPFIRE 0.5 0.13 1 {FIRE VDDG} {TRIPB}
     XPMID 2 0.13 1 {FIRED VDDG} {TRIPB}
     XPFIREB 3 0.13 2 {FIRE_B VDDG FIRE_B} {FIRED FIRED}
-} {REP TRIPB FIRED FIRE FIRE_B RST EN_B VBP}]
-set pins [dict create FIRE_B [list [lindex [dict get $strapx FIRE_B] 0] 2.5] VBP [list [lindex [dict get $strapx VBP] 0] 17.8]]
+} {REP VBP RST EN_B TRIPB FIRED FIRE FIRE_B}]
+set pins [dict create FIRE_B [list [lindex [dict get $strapx FIRE_B] 0] 2.5] VBP [list [lindex [dict get $strapx VBP] 0] 18.8]]
 
 # Power-up clear: cross-coupled pair, its clear path and the sleep set
 set clear_x $x
