@@ -1,6 +1,6 @@
 # KUSL: netlists, benches and tests
 CELLS := kusl_adrv kusl_tree kusl_ref kusl_isrc kusl_conv kusl_timing kusl_sa kusl_sr
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/kusl_core.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/kusl_core.gds
@@ -13,11 +13,15 @@ all: netlist layout
 
 netlist: $(NETLISTS)
 
-# Each cell is netlisted on its own, so parallel runs keep their undo in memory.
+# Each cell is netlisted on its own as a subcircuit, so parallel runs keep their undo in memory.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(@D) -N $(@F) $< >$(@D)/$*.log 2>&1
+	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x -o $(@D) -N $(@F) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# The core's schematic with its leaves, for the configurations that list the core without them
+build/netlist/kusl_core.spice: $(CELLS:%=build/netlist/%.spice) spice/kusl_core.spice
+	cat $^ > $@
 
 # Each leaf is drawn by its own Magic script; the core script places the leaves and wires them.
 layout: $(LAYOUTS)

@@ -125,19 +125,18 @@ m3 45.3 3.83 48.53
 m3h 48.53 45.3 46.4
 drop 46.4 48.53
 
-# StrongARM outputs and the power-up clear into the SR latch. OUTN's Metal4 runs back across the
-# StrongARM as far as OUTP's does, so that both outputs carry the same wire.
-drop 46.4 32.98 4
-m4 32.98 46.4 66.35 0.26
+# StrongARM outputs and the power-up clear into the SR latch
+drop 61.0 32.98 4
+m4 32.98 61.0 66.35 0.26
 cut via3 66.35 32.98
 m3 66.35 32.98 35.83
 drop 66.35 35.83
-drop 61.12 32.48
-m3 61.12 32.48 31.9
-cut via3 61.12 31.9
-m4 31.9 46.9 66.95 0.26
-cut via3 66.95 31.9
-m3 66.95 31.9 36.83
+drop 60.32 32.48
+m3 60.32 32.48 31.6
+cut via3 60.32 31.6
+m4 31.6 60.32 66.95
+cut via3 66.95 31.6
+m3 66.95 31.6 36.83
 drop 66.95 36.83
 drop 38.99 1.83 4
 m4 1.83 38.99 65.8

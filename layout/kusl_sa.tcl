@@ -9,7 +9,7 @@ set pm sg13_lv_pmos
 set nm sg13_lv_nmos
 set width 10.62
 set left -2.4
-set right [expr {$width + 2.3}]
+set right [expr {$width + 2.7}]
 proc row {args} {
     kusl::row $::cell {*}$args $::below $::above
 }
@@ -75,11 +75,11 @@ kusl::rect nsd [expr {$width - 0.05}] 9.8 [expr {$width + 0.45}] 16.8
 kusl::rect nsc $width 9.9 [expr {$width + 0.4}] 16.7
 kusl::strap $width {8.4 12.1 14.4 20.9}
 
-# Straps: P side on the left, N side on the right
+# Straps: both outputs on the right, next to the SR latch
 foreach {net x ys} [list \
-    FIRE_B -2.2 {5.05 20.1} XP -1.6 {1.5 6.4 13.4} OUTP -1.0 {0.5 4.55 7.4 11.6} \
-    OUTN [expr {$width + 0.9}] {1.0 4.05 7.9 11.1} XN [expr {$width + 1.5}] {2.0 6.9 12.9} \
-    TAIL [expr {$width + 2.0}] {13.9 19.6}] {
+    FIRE_B -2.2 {5.05 20.1} XP -1.6 {1.5 6.4 13.4} \
+    OUTN [expr {$width + 0.9}] {1.0 4.05 7.9 11.1} OUTP [expr {$width + 1.4}] {0.5 4.55 7.4 11.6} \
+    XN [expr {$width + 1.9}] {2.0 6.9 12.9} TAIL [expr {$width + 2.4}] {13.9 19.6}] {
     kusl::strap $x $ys
 }
 
@@ -90,8 +90,8 @@ kusl::pin VDDG metal2 $left 20.9 $right 21.4
 kusl::pin INP metal2 3.0 18.6 4.0 18.86 input
 kusl::pin INN metal2 6.6 19.1 7.6 19.36 input
 kusl::pin FIRE_B metal2 -2.4 20.1 -1.8 20.36 input
-kusl::pin OUTP metal2 -2.4 4.55 -1.8 4.81 output
-kusl::pin OUTN metal2 [expr {$width + 1.7}] 4.05 [expr {$width + 2.3}] 4.31 output
+kusl::pin OUTN metal2 [expr {$width + 0.9}] 4.05 [expr {$width + 1.5}] 4.31 output
+kusl::pin OUTP metal2 [expr {$width + 1.4}] 4.55 [expr {$width + 2.0}] 4.81 output
 
 kusl::bars
 save $cell

@@ -33,14 +33,15 @@ set x [group 0 {{VSS CLKB CLKD RST EN_B} {CLK CLKB CLKD} {CLKB CLKD RST EN_B VDD
     XPENB 2 0.13 1 {EN_B VDDG} {CLKD}
 } {CLK CLKB CLKD RST EN_B}]
 
-# Replica resistor: eight 20 um rppd segments in series, VSS at the first bottom end and REP at the
+# Replica resistor: eight rppd segments in series, VSS at the first bottom end and REP at the
 # last, beside the replica's own devices so that REP stays short
 set rx [expr {$x + 0.2}]
 set ry 0.45
+set segment 13.75
 for {set k 0} {$k < 8} {incr k} {
     set sx [expr {$rx + 1.3 * $k}]
     box $sx $ry $sx $ry
-    magic::gencell sg13g2::rppd XREP$k w 0.5 l 20 m 1 nx 1 guard 0 bar 0 vias 0
+    magic::gencell sg13g2::rppd XREP$k w 0.5 l $segment m 1 nx 1 guard 0 bar 0 vias 0
     select cell XREP$k
     cellname rename [instance list celldef] ${cell}_xrep$k
     select clear
@@ -48,7 +49,7 @@ for {set k 0} {$k < 8} {incr k} {
 for {set k 0} {$k < 7} {incr k} {
     set sx [expr {$rx + 1.3 * $k + 0.02}]
     if {$k % 2 == 0} {
-        kusl::rect metal1 $sx [expr {$ry + 20.63}] [expr {$sx + 1.76}] [expr {$ry + 20.79}]
+        kusl::rect metal1 $sx [expr {$ry + $segment + 0.63}] [expr {$sx + 1.76}] [expr {$ry + $segment + 0.79}]
     } else {
         kusl::rect metal1 $sx [expr {$ry + 0.07}] [expr {$sx + 1.76}] [expr {$ry + 0.23}]
     }
@@ -71,12 +72,12 @@ set x [group $x {{REP VSS TRIPB FIRE FIRED FIRE_B} {REP RST TRIPB FIRED} {VDDG R
     XNMID 1 0.13 1 {FIRED VSS} {TRIPB}
     XNFIREB 3 0.13 1 {FIRE_B VSS} {FIRED}
 } {
-    XPSW 1 0.13 1 {REP SRC} {EN_B}
     XPTRIP 2 0.13 2 {TRIPB VDDG TRIPB} {REP REP}
-    XPSRC 2 1 2 {SRC VDDG SRC} {VBP VBP}
     XPFIRE 0.5 0.13 1 {FIRE VDDG} {TRIPB}
     XPMID 2 0.13 1 {FIRED VDDG} {TRIPB}
     XPFIREB 3 0.13 2 {FIRE_B VDDG FIRE_B} {FIRED FIRED}
+    XPSW 1 0.13 1 {REP SRC} {EN_B}
+    XPSRC 3 1 2 {SRC VDDG SRC} {VBP VBP}
 } {REP VBP RST EN_B TRIPB FIRED FIRE FIRE_B}]
 set pins [dict create FIRE_B [list [lindex [dict get $strapx FIRE_B] 0] 2.5] VBP [list [lindex [dict get $strapx VBP] 0] 18.8]]
 
