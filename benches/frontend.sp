@@ -1,9 +1,10 @@
 KUSL frontend: current source, converter, trees and reference
 .include ../spice/mtj.spice
+.include ../spice/kusl_core.spice
 
 * read case: cell 6 is read; scrap and scrp are the screen pins
 .param rcell=10k scrap=0 scrp=0 opmode=0 acdec=0 acref=0
-.param t0=1n tedge=100p rsrc=200 tlag=150p
+.param t0=1n tedge=100p rsrc=200
 
 * supply, sleep and bias
 vsup vdd 0 {vdd}
@@ -11,12 +12,10 @@ vsleep sleep_drive 0 0
 rsleep sleep_drive sleep {rsrc}
 iib ibias 0 {ibias}
 
-* precharge controls fall tlag after each clock edge, the first at t0
-* With opmode = 1 both stay low, so an operating point sees the read state.
-vrst rst_drive 0 pulse({vdd*(1-opmode)} 0 {t0+tlag-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-ven en_drive 0 pulse({vdd*(1-opmode)} 0 {t0+tlag-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-rrst rst_drive rst {rsrc}
-ren en_drive en_b {rsrc}
+* read clock through the core's own timing block; the first rising edge at t0.
+* With opmode = 1 CLK stays high, so an operating point sees the read state.
+vclk clk_drive 0 pulse({vdd*opmode} {vdd} {t0-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk clk_drive clk {rsrc}
 
 * address 6 (0110) and screen pins
 va3 a3_drive 0 0
@@ -32,13 +31,11 @@ ra0 a0_drive a0 {rsrc}
 rscrap scrap_drive scr_ap {rsrc}
 rscrp scrp_drive scr_p {rsrc}
 
-* blocks under test
-xisrc vdd vddg sleep ibias vbp en_b tail 0 kusl_isrc
-xconv tail dec ref rst vddg 0 kusl_conv
-xadrv a3 a2 a1 a0 sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 vddg 0 kusl_adrv
-xtree dec ref rt bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
-+ sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 vddg 0 kusl_tree
-xref dec rt rb sl scr_ap scr_p vddg 0 kusl_ref
+* the drawn core, its StrongARM loading DEC and REF
+xcore vdd 0 sleep ibias clk a3 a2 a1 a0 scr_ap scr_p rd vddg
++ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire
++ bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 sl rt rb kusl_core
+xreg q clk rd vddg vddg 0 sg13g2_dfrbpq_1
 
 * cell under test on BL6, an AP cell beside it on BL7, P cells elsewhere
 xcell6 bl6 sl mtj r={rcell}
@@ -64,22 +61,8 @@ xref1a rt rm mtj state=1
 xref2p rm rb mtj state=0
 xref2a rm rb mtj state=1
 
-* StrongARM input gates
-xsap vddg dec vddg vddg sg13_lv_pmos w=4u l=0.26u ng=2
-xsan vddg ref vddg vddg sg13_lv_pmos w=4u l=0.26u ng=2
-
-* estimated wire loads, as in the tile
-cwdec dec 0 8f
-cwref ref 0 8f
-cwsel3 sel3 0 6f
-cwsel2 sel2 0 6f
-cwsel1 sel1 0 6f
-cwsel0 sel0 0 6f
-cwselb3 selb3 0 6f
-cwselb2 selb2 0 6f
-cwselb1 selb1 0 6f
-cwselb0 selb0 0 6f
-cwsl sl 0 12f
+* loads outside the core: the junctions' source line
+xwsl sl 0 cparasitic c=15f
 
 * small-signal probes, open in the transients
 iacdec 0 dec dc 0 ac {acdec}
@@ -103,13 +86,16 @@ foreach name ap7k_normal_mv ap7k_screen_mv ap10k_normal_mv ap10k_screen_mv p5k_n
   alterparam scrap = $&a
   alterparam scrp = $&p
   reset
-  tran 5p 2.4n
-  meas tran vdec find v(dec) at=2.1n
-  meas tran vref find v(ref) at=2.1n
-  meas tran vdd_g find v(vddg) at=2.1n
-  meas tran vmid find v(xisrc.mid) at=2.1n
-  meas tran vtl find v(tail) at=2.1n
-  meas tran vsupply find v(vdd) at=2.1n
+  tran 5p 4n
+  meas tran vtop max v(vddg) from=0 to=0.9n
+  let half = vtop/2
+  meas tran tfire when v(fire)=$&half rise=1
+  meas tran vdec find v(dec) at=$&tfire
+  meas tran vref find v(ref) at=$&tfire
+  meas tran vdd_g find v(vddg) at=$&tfire
+  meas tran vmid find v(xcore.xisrc.mid) at=$&tfire
+  meas tran vtl find v(xcore.tail) at=$&tfire
+  meas tran vsupply find v(vdd) at=$&tfire
   let sgn = 2*bits[k] - 1
   let mv = 1000*sgn*(vdec - vref)
   echo $name = "$&mv"
@@ -120,6 +106,10 @@ foreach name ap7k_normal_mv ap7k_screen_mv ap10k_normal_mv ap10k_screen_mv p5k_n
   if k eq 6
     let pm = 1000*(vref - vdec)
     echo margin_p_mv = "$&pm"
+  end
+  if k eq 2
+    let firens = 1e9*(tfire - 1n)
+    echo fire_ns = "$&firens"
   end
   if k eq 3
     let vds = 1000*(vdd_g - vmid)
@@ -142,9 +132,12 @@ alterparam rcell = 4000
 alterparam scrap = 0
 alterparam scrp = 0
 reset
-tran 5p 12.4n
-meas tran vdec2 find v(dec) at=12.1n
-meas tran vref2 find v(ref) at=12.1n
+tran 5p 14n
+meas tran vtop max v(vddg) from=0 to=0.9n
+let half = vtop/2
+meas tran tfire2 when v(fire)=$&half rise=2
+meas tran vdec2 find v(dec) at=$&tfire2
+meas tran vref2 find v(ref) at=$&tfire2
 let second = 1000*(vref2 - vdec2)
 echo margin_p_second_mv = "$&second"
 
@@ -175,7 +168,7 @@ foreach column 1 2
   ac lin 1 1k 1k
   let vdec = real(v(dec))
   let vref = real(v(ref))
-  let vtail = real(v(tail))
+  let vtail = real(v(xcore.tail))
   let idec = real((v(bl6) - v(sl))/8400)
   let iref = real((v(rt) - v(rb))/5714.3)
   echo inj_{$node}_vdec = "$&vdec"
