@@ -81,9 +81,9 @@ cut via3 55.6 52.2
 m3 55.6 52.2 47.53
 drop 55.6 47.53
 foreach y {50.0 53.2} {
-    m4 $y 33.5 58.9
+    m4 $y 33.5 59.3
     cut via3 37.6 $y
-    cut via3 58.9 $y
+    cut via3 59.3 $y
 }
 
 # Current source to converter, clock-derived controls down to the timing block
@@ -102,13 +102,13 @@ m4 49.43 26.7 28.0
 cut via3 28.0 49.43
 m3 28.0 49.43 10.53
 cut via3 28.0 10.53
-m4 10.53 28.0 40.99
-drop 40.99 10.53 4
+m4 10.53 28.0 42.01
+drop 42.01 10.53 4
 drop 26.7 42.43 4
-m4 42.43 26.7 21.94
-cut via3 21.94 42.43
-m3 21.94 42.43 20.13
-drop 21.94 20.13
+m4 42.43 26.7 22.96
+cut via3 22.96 42.43
+m3 22.96 42.43 20.13
+drop 22.96 20.13
 drop 29.34 38.33
 m3 29.34 38.33 26.3
 cut via3 29.34 26.3
@@ -118,8 +118,8 @@ m3 12.8 26.3 21.93
 drop 12.8 21.93
 
 # FIRE_B from the timing block up the gap between converter and StrongARM
-drop 24.94 3.83 4
-m4 3.83 24.94 45.3
+drop 25.96 3.83 4
+m4 3.83 25.96 45.3
 cut via3 45.3 3.83
 m3 45.3 3.83 48.53
 m3h 48.53 45.3 46.4
@@ -138,8 +138,8 @@ m4 31.6 60.32 66.95
 cut via3 66.95 31.6
 m3 66.95 31.6 36.83
 drop 66.95 36.83
-drop 38.99 1.83 4
-m4 1.83 38.99 65.8
+drop 40.01 1.83 4
+m4 1.83 40.01 65.8
 cut via3 65.8 1.83
 m3 65.8 1.83 35.33
 drop 65.8 35.33
@@ -192,8 +192,8 @@ proc strap {net x ys {w 0.8}} {
 strap VSS 9.0 {0.45 27.55 51.75}
 strap VDDG 10.2 {25.05 35.73 59.05}
 strap VSS 37.6 {0.45 35.23 56.25}
-strap VDDG 42.0 {25.05 48.48 57.05}
-strap VSS 58.9 {0.45 27.55 56.3 72.0} 0.5
+strap VDDG 43.0 {25.05 48.48 57.05}
+strap VSS 59.3 {0.45 27.55 56.3 72.0} 0.5
 strap VSS 70.1 {27.55 56.3} 0.5
 strap VDDG 69.3 {50.95 69.4} 0.5
 strap VDDG 57.1 {25.05 49.45 69.4} 0.5

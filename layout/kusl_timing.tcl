@@ -23,14 +23,14 @@ proc group {x0 bands nmos pmos straps} {
 # Clock buffers: CLKB, CLKD, then RST and EN_B from CLKD
 set x [group 0 {{VSS CLKB CLKD RST EN_B} {CLK CLKB CLKD} {CLKB CLKD RST EN_B VDDG} {CLK CLKB CLKD}} {
     XNCK1 0.5 0.13 1 {CLKB VSS} {CLK}
-    XNCK2 0.5 0.13 1 {CLKD VSS} {CLKB}
-    XNRST 1 0.13 1 {RST VSS} {CLKD}
-    XNENB 1 0.13 1 {EN_B VSS} {CLKD}
+    XNCK2 1 0.13 1 {CLKD VSS} {CLKB}
+    XNRST 2 0.13 1 {RST VSS} {CLKD}
+    XNENB 3 0.13 1 {EN_B VSS} {CLKD}
 } {
     XPCK1 1 0.13 1 {CLKB VDDG} {CLK}
-    XPCK2 1 0.13 1 {CLKD VDDG} {CLKB}
-    XPRST 2 0.13 1 {RST VDDG} {CLKD}
-    XPENB 2 0.13 1 {EN_B VDDG} {CLKD}
+    XPCK2 2 0.13 1 {CLKD VDDG} {CLKB}
+    XPRST 2 0.13 2 {RST VDDG RST} {CLKD CLKD}
+    XPENB 3 0.13 2 {EN_B VDDG EN_B} {CLKD CLKD}
 } {CLK CLKB CLKD RST EN_B}]
 
 # Replica resistor: eight rppd segments in series, VSS at the first bottom end and REP at the

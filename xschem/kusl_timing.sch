@@ -30,37 +30,37 @@ C {lab_pin.sym} 620 315 0 1 {name=l6 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 660 285 2 0 {name=l7 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 660 315 2 0 {name=l8 sig_type=std_logic lab=VDDG}
 T {2:1 to the NMOS} 730 355 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 315 0 0 {name=MNCK2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 315 0 0 {name=MNCK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 285 2 0 {name=l9 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 1100 315 0 1 {name=l10 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 1140 345 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1140 315 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {second stage sets the 0.1-0.2 ns delay} 1210 355 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 315 0 0 {name=MPCK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage drives the RST and EN_B inverters} 1210 355 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 315 0 0 {name=MPCK2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 345 2 0 {name=l13 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 1580 315 0 1 {name=l14 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 1620 285 2 0 {name=l15 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1620 315 2 0 {name=l16 sig_type=std_logic lab=VDDG}
 T {2:1 to the NMOS} 1690 355 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 515 0 0 {name=MNRST l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 515 0 0 {name=MNRST l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 485 2 0 {name=l17 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 140 515 0 1 {name=l18 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 180 545 2 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 515 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {drives 4 um of reset NMOS gate} 250 555 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 515 0 0 {name=MPRST l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives 4 um of reset NMOS gate and the drawn RST line, about 24 fF} 250 555 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 515 0 0 {name=MPRST l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 545 2 0 {name=l21 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 620 515 0 1 {name=l22 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 660 485 2 0 {name=l23 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 660 515 2 0 {name=l24 sig_type=std_logic lab=VDDG}
 T {2:1 to the NMOS} 730 555 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 515 0 0 {name=MNENB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 515 0 0 {name=MNENB l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 485 2 0 {name=l25 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} 1100 515 0 1 {name=l26 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 1140 545 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1140 515 2 0 {name=l28 sig_type=std_logic lab=VSS}
-T {drives the source switch PMOS gate} 1210 555 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 515 0 0 {name=MPENB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the 12 um source switch and the drawn EN_B line, about 40 fF, within 0.1 ns at ss cold} 1210 555 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 515 0 0 {name=MPENB l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 545 2 0 {name=l29 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} 1580 515 0 1 {name=l30 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 1620 485 2 0 {name=l31 sig_type=std_logic lab=VDDG}
