@@ -18,13 +18,13 @@ C {opin.sym} -160 115 0 0 {name=p7 lab=FIRE_B}
 C {opin.sym} -160 145 0 0 {name=p8 lab=CLR}
 C {iopin.sym} -160 175 0 0 {name=p9 lab=VDDG}
 C {iopin.sym} -160 205 0 0 {name=p10 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 315 0 0 {name=MNCK1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 315 0 0 {name=MNCK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 285 2 0 {name=l1 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 140 315 0 1 {name=l2 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 180 345 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 315 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {light load on the CLK input} 250 355 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 315 0 0 {name=MPCK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small load on the CLK input, yet fast into the drawn CLKB line} 250 355 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 315 0 0 {name=MPCK1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 345 2 0 {name=l5 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 620 315 0 1 {name=l6 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 660 285 2 0 {name=l7 sig_type=std_logic lab=VDDG}
@@ -118,13 +118,13 @@ C {lab_pin.sym} 140 1115 0 1 {name=l64 sig_type=std_logic lab=TRIPB}
 C {lab_pin.sym} 180 1085 2 0 {name=l65 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 180 1115 2 0 {name=l66 sig_type=std_logic lab=VDDG}
 T {drives 4 fF of wire} 250 1155 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1115 0 0 {name=MNMID l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1115 0 0 {name=MNMID l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1085 2 0 {name=l67 sig_type=std_logic lab=FIRED}
 C {lab_pin.sym} 620 1115 0 1 {name=l68 sig_type=std_logic lab=TRIPB}
 C {lab_pin.sym} 660 1145 2 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 1115 2 0 {name=l70 sig_type=std_logic lab=VSS}
 T {fanout of three into the FIRE_B driver} 730 1155 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1115 0 0 {name=MPMID l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1115 0 0 {name=MPMID l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 1145 2 0 {name=l71 sig_type=std_logic lab=FIRED}
 C {lab_pin.sym} 1100 1115 0 1 {name=l72 sig_type=std_logic lab=TRIPB}
 C {lab_pin.sym} 1140 1085 2 0 {name=l73 sig_type=std_logic lab=VDDG}
