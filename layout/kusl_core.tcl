@@ -127,22 +127,22 @@ drop 46.4 49.63
 
 # StrongARM outputs and the power-up clear into the SR latch
 drop 61.0 33.63 4
-m4 33.63 61.0 66.35 0.26
-cut via3 66.35 33.63
-m3 66.35 33.63 36.83
-drop 66.35 36.83
+m4 33.63 61.0 64.85 0.26
+cut via3 64.85 33.63
+m3 64.85 33.63 35.83
+drop 64.85 35.83
 drop 60.32 33.13
 m3 60.32 33.13 31.6
 cut via3 60.32 31.6
-m4 31.6 60.32 66.95
-cut via3 66.95 31.6
-m3 66.95 31.6 37.83
-drop 66.95 37.83
+m4 31.6 60.32 65.45
+cut via3 65.45 31.6
+m3 65.45 31.6 36.83
+drop 65.45 36.83
 drop 40.52 1.83 4
-m4 1.83 40.52 65.8
-cut via3 65.8 1.83
-m3 65.8 1.83 36.33
-drop 65.8 36.33
+m4 1.83 40.52 64.3
+cut via3 64.3 1.83
+m3 64.3 1.83 35.33
+drop 64.3 35.33
 
 # Select lines: address drivers to the tree, one Metal3 column each
 set column 12.6
@@ -195,7 +195,7 @@ strap VSS 37.6 {0.45 35.23 56.25}
 strap VDDG 43.0 {25.05 48.48 57.05}
 strap VSS 59.3 {27.55 56.3 72.0} 0.5
 strap VSS 70.1 {27.55 56.3} 0.5
-strap VDDG 69.3 {51.95 69.4} 0.5
+strap VDDG 69.3 {47.95 69.4} 0.5
 strap VDDG 57.1 {25.05 50.55 69.4} 0.5
 
 # Ports of the core that no pad above names
@@ -219,8 +219,8 @@ foreach {net x} {SCR_AP 67.13 SCR_P 67.955} {
     drop $x 70.73
     kusl::pin $net metal3 [expr {$x - 0.2}] 70.53 [expr {$x + 0.2}] 70.93 input
 }
-drop 65.1 32.43
-kusl::pin RD metal3 64.9 32.23 65.3 32.63 output
+drop 78.17 29.93
+kusl::pin RD metal3 77.97 29.73 78.37 30.13 output
 kusl::pin DEC metal3 33.9 54.0 34.16 54.6
 kusl::pin REF metal3 35.54 54.0 35.8 54.6
 
