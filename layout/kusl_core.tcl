@@ -102,8 +102,8 @@ m4 49.43 26.7 28.0
 cut via3 28.0 49.43
 m3 28.0 49.43 10.53
 cut via3 28.0 10.53
-m4 10.53 28.0 42.52
-drop 42.52 10.53 4
+m4 10.53 28.0 45.28
+drop 45.28 10.53 4
 drop 26.7 42.43 4
 m4 42.43 26.7 22.96
 cut via3 22.96 42.43
@@ -117,12 +117,12 @@ cut via3 12.8 26.3
 m3 12.8 26.3 21.93
 drop 12.8 21.93
 
-# FIRE_B from the timing block up the gap between converter and StrongARM
+# FIRE_B from the timing block up over the StrongARM's left edge
 drop 25.96 3.83 4
-m4 3.83 25.96 45.3
-cut via3 45.3 3.83
-m3 45.3 3.83 49.63
-m3h 49.63 45.3 46.4
+m4 3.83 25.96 46.9
+cut via3 46.9 3.83
+m3 46.9 3.83 49.63
+m3h 49.63 46.9 46.4
 drop 46.4 49.63
 
 # StrongARM outputs and the power-up clear into the SR latch
@@ -138,8 +138,8 @@ m4 31.6 60.32 65.45
 cut via3 65.45 31.6
 m3 65.45 31.6 36.83
 drop 65.45 36.83
-drop 40.52 1.83 4
-m4 1.83 40.52 64.3
+drop 43.28 1.83 4
+m4 1.83 43.28 64.3
 cut via3 64.3 1.83
 m3 64.3 1.83 35.33
 drop 64.3 35.33
@@ -192,7 +192,7 @@ proc strap {net x ys {w 0.8}} {
 strap VSS 9.0 {0.45 27.55 51.75}
 strap VDDG 10.2 {25.05 35.73 59.05}
 strap VSS 37.6 {0.45 35.23 56.25}
-strap VDDG 43.0 {25.05 48.48 57.05}
+strap VDDG 41.5 {25.05 48.48 57.05}
 strap VSS 59.3 {27.55 56.3 72.0} 0.5
 strap VSS 70.1 {27.55 56.3} 0.5
 strap VDDG 69.3 {47.95 69.4} 0.5

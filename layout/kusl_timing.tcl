@@ -37,7 +37,7 @@ set x [group 0 {{VSS CLKB CLKD RST EN_B} {CLK CLKB CLKD} {CLKB CLKD RST EN_B VDD
 # last, beside the replica's own devices so that REP stays short
 set rx [expr {$x + 0.2}]
 set ry 0.45
-set segment 13.75
+set segment 10
 for {set k 0} {$k < 8} {incr k} {
     set sx [expr {$rx + 1.3 * $k}]
     box $sx $ry $sx $ry
@@ -77,7 +77,7 @@ set x [group $x {{REP VSS TRIPB FIRE FIRED FIRE_B} {REP RST TRIPB FIRED} {VDDG R
     XPMID 2 0.13 2 {FIRED VDDG FIRED} {TRIPB TRIPB}
     XPFIREB 3 0.13 2 {FIRE_B VDDG FIRE_B} {FIRED FIRED}
     XPSW 1 0.13 1 {REP SRC} {EN_B}
-    XPSRC 3 1 2 {SRC VDDG SRC} {VBP VBP}
+    XPSRC 2 1 4 {SRC VDDG SRC VDDG SRC} {VBP VBP VBP VBP}
 } {REP VBP RST EN_B TRIPB FIRED FIRE FIRE_B}]
 set pins [dict create FIRE_B [list [lindex [dict get $strapx FIRE_B] 0] 2.5] VBP [list [lindex [dict get $strapx VBP] 0] 18.8]]
 
