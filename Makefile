@@ -49,6 +49,7 @@ sim-%: netlist
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 signoff: netlist layout
+	signoff run signoff/kusl_core.toml
 	signoff run $(CONFIG)
 
 unit:
@@ -58,6 +59,7 @@ unit:
 test: netlist layout unit
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+	signoff run signoff/kusl_core.toml
 	signoff run $(CONFIG)
 
 clean:
