@@ -42,7 +42,8 @@ picture: build/layout/kusl_core.gds
 # The specification's crossings, outside CI: every block bench at six crossing corners
 crossings: netlist
 	signoff run benches/crossings.toml --only spec > build/crossings.log 2>&1 || true
-	python3 doc/crossings.py build/signoff/kusl_crossings/spec/values.csv build/crossings.log > doc/crossings.md
+	python3 doc/crossings.py build/signoff/kusl_crossings/spec/values.csv build/crossings.log > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 
 # One bench at one corner while designing: make sim-readall CORNER=ss_cold
 sim-%: netlist
