@@ -43,6 +43,10 @@ proc route {xa ya y xb yb} {
     m3 $xb $y $yb
 }
 
+# Pins of the timing block that move with its devices, at the block's place below
+set sleep_x 45.28
+set clr_x 43.28
+
 # Leaves, read from their own GDS so that every layer stays as drawn and checked
 gds readonly true
 gds rescale false
@@ -54,7 +58,7 @@ place xtiming kusl_timing 1.0 1.2
 place xisrc kusl_isrc 6.7 28.3
 place xconv kusl_conv 36.14 37.0
 place xsa kusl_sa 48.5 28.3
-place xsr kusl_sr 62.5 28.3
+place xsr kusl_sr 66.3 28.3
 place xadrv kusl_adrv 0.0 51.5
 place xtree kusl_tree 17.79 56.0
 place xref kusl_ref 55.5 56.0
@@ -68,18 +72,18 @@ m3 35.67 57.85 47.57 0.26
 drop 35.67 57.85
 drop 35.67 47.67 3 0.26
 cut via3 34.03 51.0
-m4 51.0 34.03 56.2
-cut via3 52.0 51.0
-m3 52.0 51.0 48.13
-drop 52.0 48.13
-cut via3 56.2 51.0
-m3 56.2 51.0 57.17
-drop 56.2 57.17
+m4 51.0 34.03 56.3
+cut via3 53.7 51.0
+m3 53.7 51.0 48.13
+drop 53.7 48.13
+cut via3 56.3 51.0
+m3 56.3 51.0 57.17
+drop 56.3 57.17
 cut via3 35.67 52.2
-m4 52.2 35.67 55.6
-cut via3 55.6 52.2
-m3 55.6 52.2 48.63
-drop 55.6 48.63
+m4 52.2 35.67 55.7
+cut via3 55.7 52.2
+m3 55.7 52.2 48.63
+drop 55.7 48.63
 foreach y {50.0 53.2} {
     m4 $y 33.5 59.3
     cut via3 37.6 $y
@@ -102,8 +106,8 @@ m4 49.43 26.7 28.0
 cut via3 28.0 49.43
 m3 28.0 49.43 10.53
 cut via3 28.0 10.53
-m4 10.53 28.0 45.28
-drop 45.28 10.53 4
+m4 10.53 28.0 $sleep_x
+drop $sleep_x 10.53 4
 drop 26.7 42.43 4
 m4 42.43 26.7 22.96
 cut via3 22.96 42.43
@@ -125,24 +129,27 @@ m3 46.9 3.83 49.63
 m3h 49.63 46.9 46.4
 drop 46.4 49.63
 
-# StrongARM outputs and the power-up clear into the SR latch
-drop 61.0 33.63 4
-m4 33.63 61.0 64.85 0.26
-cut via3 64.85 33.63
-m3 64.85 33.63 35.83
-drop 64.85 35.83
-drop 60.32 33.13
-m3 60.32 33.13 31.6
-cut via3 60.32 31.6
-m4 31.6 60.32 65.45
-cut via3 65.45 31.6
-m3 65.45 31.6 36.83
-drop 65.45 36.83
-drop 43.28 1.83 4
-m4 1.83 43.28 64.3
-cut via3 64.3 1.83
-m3 64.3 1.83 35.33
-drop 64.3 35.33
+# StrongARM outputs and the power-up clear into the SR latch, both outputs down, across and up
+# over nearly equal lengths
+drop 64.7 33.63
+m3 64.7 33.63 31.9
+cut via3 64.7 31.9
+m4 31.9 64.7 68.6
+cut via3 68.6 31.9
+m3 68.6 31.9 35.83
+drop 68.6 35.83
+drop 64.0 33.13
+m3 64.0 33.13 32.5
+cut via3 64.0 32.5
+m4 32.5 64.0 69.15
+cut via3 69.15 32.5
+m3 69.15 32.5 36.83
+drop 69.15 36.83
+drop $clr_x 1.83 4
+m4 1.83 $clr_x 68.0
+cut via3 68.0 1.83
+m3 68.0 1.83 35.33
+drop 68.0 35.33
 
 # Select lines: address drivers to the tree, one Metal3 column each
 set column 12.6
@@ -194,8 +201,11 @@ strap VDDG 10.2 {25.05 35.73 59.05}
 strap VSS 37.6 {0.45 35.23 56.25}
 strap VDDG 41.5 {25.05 48.48 57.05}
 strap VSS 59.3 {27.55 56.3 72.0} 0.5
-strap VSS 70.1 {27.55 56.3} 0.5
-strap VDDG 69.3 {47.95 69.4} 0.5
+kusl::rect metal2 65.4 27.3 66.3 27.8
+cut via2 65.3 50.55 0.3 0.26
+m3 65.3 50.55 47.95
+m3h 47.95 65.3 66.5
+cut via2 66.5 47.95 0.3 0.26
 strap VDDG 57.1 {25.05 50.55 69.4} 0.5
 
 # Ports of the core that no pad above names
@@ -219,8 +229,8 @@ foreach {net x} {SCR_AP 67.13 SCR_P 67.955} {
     drop $x 70.73
     kusl::pin $net metal3 [expr {$x - 0.2}] 70.53 [expr {$x + 0.2}] 70.93 input
 }
-drop 78.17 29.93
-kusl::pin RD metal3 77.97 29.73 78.37 30.13 output
+drop 81.97 29.93
+kusl::pin RD metal3 81.77 29.73 82.17 30.13 output
 kusl::pin DEC metal3 33.9 54.0 34.16 54.6
 kusl::pin REF metal3 35.54 54.0 35.8 54.6
 

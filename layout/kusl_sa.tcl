@@ -7,7 +7,7 @@ load $cell -force
 
 set pm sg13_lv_pmos
 set nm sg13_lv_nmos
-set width 10.62
+set width 14.4
 set left -2.4
 set right [expr {$width + 2.7}]
 proc row {args} {
@@ -23,7 +23,7 @@ proc band {y nets} {
     return $found
 }
 
-# NMOS row: resets outside, the cross pair OUTP OUTN OUTN OUTP (A B B A) between end dummies
+# NMOS row: resets outside, the cross pair in four halves A B B A (A = MCNP, B = MCNN) between end dummies
 set y 2.9
 set below [band 0.0 {VSS OUTP OUTN XP XN}]
 set above [band 4.7 {OUTN OUTP FIRE_B VSS}]
@@ -31,9 +31,12 @@ set x 0.3
 foreach {name type w l nf columns gates} {
     XRXP nm 0.5 0.13 1 {XP VSS} {FIRE_B}
     XRP nm 0.5 0.13 1 {OUTP VSS} {FIRE_B}
-    XDN1 nm 1 0.2 1 {VSS VSS} {VSS}
-    XCN nm 1 0.2 4 {OUTP VSS OUTN VSS OUTP} {OUTN OUTP OUTP OUTN}
-    XDN2 nm 1 0.2 1 {VSS VSS} {VSS}
+    XDN1 nm 0.5 0.2 1 {VSS VSS} {VSS}
+    XCNA1 nm 0.5 0.2 2 {OUTP VSS OUTP} {OUTN OUTN}
+    XCNB1 nm 0.5 0.2 2 {OUTN VSS OUTN} {OUTP OUTP}
+    XCNB2 nm 0.5 0.2 2 {OUTN VSS OUTN} {OUTP OUTP}
+    XCNA2 nm 0.5 0.2 2 {OUTP VSS OUTP} {OUTN OUTN}
+    XDN2 nm 0.5 0.2 1 {VSS VSS} {VSS}
     XRN nm 0.5 0.13 1 {VSS OUTN} {FIRE_B}
     XRXN nm 0.5 0.13 1 {VSS XN} {FIRE_B}
 } {
@@ -48,7 +51,7 @@ kusl::rect metal1 -0.45 [expr {$y + 0.1}] -0.05 [expr {$y + 0.8}]
 set y 9.8
 set below [band 7.0 {XP XN OUTP OUTN VDDG}]
 set above [band 12.2 {OUTN OUTP VDDG}]
-set x 0
+set x 1.89
 foreach {name w nf columns gates} {
     XDC1 1.5 1 {VDDG VDDG} {VDDG}
     XCPA1 1.5 2 {XP OUTP XP} {OUTN OUTN}
@@ -61,15 +64,19 @@ foreach {name w nf columns gates} {
     set x [expr {$x + $nf * 0.51 + 0.92}]
 }
 
-# Input pair INP INN INN INP on a shared source, tail halves and dummies at the ends
+# Input pair in four single fingers INP INN INN INP, mirrored so that XN and XP carry alike drains,
+# tail halves and dummies at the ends
 set y 16.3
 set below [band 14.0 {XN XP TAIL VDDG}]
 set above [band 19.7 {INP INN TAIL FIRE_B}]
-set x 0.07
+set x 0.58
 foreach {name w l nf columns gates} {
     XTAIL1 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
     XDI1 2.5 0.26 1 {TAIL TAIL} {TAIL}
-    XIN 2.5 0.26 4 {XN TAIL XP TAIL XN} {INP INN INN INP}
+    XINA1 2.5 0.26 1 {XN TAIL} {INP}
+    XINB1 2.5 0.26 1 {XP TAIL} {INN}
+    XINB2 2.5 0.26 1 {TAIL XP} {INN}
+    XINA2 2.5 0.26 1 {TAIL XN} {INP}
     XDI2 2.5 0.26 1 {TAIL TAIL} {TAIL}
     XTAIL2 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
 } {
@@ -100,11 +107,18 @@ strap OUTP [expr {$width + 1.4}]
 strap XN [expr {$width + 1.9}]
 strap TAIL [expr {$width + 2.4}]
 
+# Stretch the bars of each differential pair of nets over the same span, so both sides carry alike wire
+foreach band $bands {
+    foreach net {OUTP OUTN XP XN} {
+        if {[dict exists $band $net]} { kusl::reach [dict get $band $net] -2.2 [expr {$width + 2.66}] }
+    }
+}
+
 # Ports
 kusl::pin VSS metal2 $left -1.0 $right -0.5
 kusl::pin VDDG metal2 $left $rail $right [expr {$rail + 0.5}]
-kusl::pin INP metal2 3.0 19.7 4.0 19.96 input
-kusl::pin INN metal2 6.6 20.2 7.6 20.46 input
+kusl::pin INP metal2 4.7 19.7 5.7 19.96 input
+kusl::pin INN metal2 6.7 20.2 7.7 20.46 input
 kusl::pin FIRE_B metal2 -2.4 21.2 -1.8 21.46 input
 kusl::pin OUTN metal2 [expr {$width + 0.9}] 4.7 [expr {$width + 1.5}] 4.96 output
 kusl::pin OUTP metal2 [expr {$width + 1.4}] 5.2 [expr {$width + 2.0}] 5.46 output

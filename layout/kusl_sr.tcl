@@ -16,13 +16,13 @@ lassign [kusl::group $cell 0 $levels {
     {VDDG CLRB SETB RSTB}
     {CLR OUTP CLRB OUTN}
 } {
-    XCLN 0.15 0.13 1 {CLRB VSS} {CLR}
+    XCLN 1 0.13 1 {CLRB VSS} {CLR}
     XSN 1.2 0.13 1 {SETB SX} {OUTP}
     XSNC 2.4 0.13 1 {SX VSS} {CLRB}
     XRN 1.2 0.13 1 {RSTB RX} {OUTN}
     XRNC 2.4 0.13 1 {RX VSS} {CLRB}
 } {
-    XCLP 0.3 0.13 1 {CLRB VDDG} {CLR}
+    XCLP 2 0.13 1 {CLRB VDDG} {CLR}
     XSP 2 0.13 2 {SETB VDDG SETB} {OUTP OUTP}
     XSPC 0.3 0.13 1 {SETB VDDG} {CLRB}
     XRP 2 0.13 2 {RSTB VDDG RSTB} {OUTN OUTN}

@@ -15,18 +15,18 @@ C {ipin.sym} -160 20 0 0 {name=p3 lab=CLR}
 C {opin.sym} -160 50 0 0 {name=p4 lab=RD}
 C {iopin.sym} -160 80 0 0 {name=p5 lab=VDDG}
 C {iopin.sym} -160 110 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 220 0 0 {name=MCLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 220 0 0 {name=MCLP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 250 2 0 {name=l1 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 140 220 0 1 {name=l2 sig_type=std_logic lab=CLR}
 C {lab_pin.sym} 180 190 2 0 {name=l3 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 180 220 2 0 {name=l4 sig_type=std_logic lab=VDDG}
-T {static, minimum size} 250 260 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=MCLN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CLRB rises as the first read after wake clears CLR, so the first set is not held back} 250 260 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=MCLN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 190 2 0 {name=l5 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 620 220 0 1 {name=l6 sig_type=std_logic lab=CLR}
 C {lab_pin.sym} 660 250 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 220 2 0 {name=l8 sig_type=std_logic lab=VSS}
-T {static, minimum size} 730 260 0 0 0.18 0.18 {layer=4}
+T {half the PMOS width, as in the other inverters} 730 260 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 220 0 0 {name=MSP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 250 2 0 {name=l9 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 1100 220 0 1 {name=l10 sig_type=std_logic lab=OUTP}
