@@ -74,16 +74,16 @@ drop 35.67 47.67 3 0.26
 cut via3 34.03 51.0
 m4 51.0 34.03 56.3
 cut via3 53.7 51.0
-m3 53.7 51.0 48.13
-drop 53.7 48.13
+m3 53.7 51.0 49.63
+drop 53.7 49.63
 cut via3 56.3 51.0
 m3 56.3 51.0 57.17
 drop 56.3 57.17
 cut via3 35.67 52.2
 m4 52.2 35.67 55.7
 cut via3 55.7 52.2
-m3 55.7 52.2 48.63
-drop 55.7 48.63
+m3 55.7 52.2 50.13
+drop 55.7 50.13
 foreach y {50.0 53.2} {
     m4 $y 33.5 59.3
     cut via3 37.6 $y
@@ -125,21 +125,21 @@ drop 12.8 21.93
 drop 25.96 3.83 4
 m4 3.83 25.96 46.9
 cut via3 46.9 3.83
-m3 46.9 3.83 49.63
-m3h 49.63 46.9 46.4
-drop 46.4 49.63
+m3 46.9 3.83 48.63
+m3h 48.63 46.9 46.4
+drop 46.4 48.63
 
 # StrongARM outputs and the power-up clear into the SR latch, both outputs down, across and up
 # over nearly equal lengths
-drop 64.7 33.63
-m3 64.7 33.63 31.9
+drop 64.7 34.13
+m3 64.7 34.13 31.9
 cut via3 64.7 31.9
 m4 31.9 64.7 68.6
 cut via3 68.6 31.9
 m3 68.6 31.9 35.83
 drop 68.6 35.83
-drop 64.0 33.13
-m3 64.0 33.13 32.5
+drop 64.0 34.63
+m3 64.0 34.63 32.5
 cut via3 64.0 32.5
 m4 32.5 64.0 69.15
 cut via3 69.15 32.5
@@ -202,11 +202,11 @@ strap VSS 37.6 {0.45 35.23 56.25}
 strap VDDG 41.5 {25.05 48.48 57.05}
 strap VSS 59.3 {27.55 56.3 72.0} 0.5
 kusl::rect metal2 65.4 27.3 66.3 27.8
-cut via2 65.3 50.55 0.3 0.26
-m3 65.3 50.55 47.95
+cut via2 65.3 51.05 0.3 0.26
+m3 65.3 51.05 47.95
 m3h 47.95 65.3 66.5
 cut via2 66.5 47.95 0.3 0.26
-strap VDDG 57.1 {25.05 50.55 69.4} 0.5
+strap VDDG 57.1 {25.05 51.05 69.4} 0.5
 
 # Ports of the core that no pad above names
 kusl::pin VSS metal3 8.6 2.0 9.4 2.6

@@ -25,8 +25,8 @@ proc band {y nets} {
 
 # NMOS row: resets outside, the cross pair in four halves A B B A (A = MCNP, B = MCNN) between end dummies
 set y 2.9
-set below [band 0.0 {VSS OUTP OUTN XP XN}]
-set above [band 4.7 {OUTN OUTP FIRE_B VSS}]
+set below [band 0.0 {XP OUTP VSS OUTN XN}]
+set above [band 4.7 {FIRE_B VSS OUTP OUTN VDDG}]
 set x 0.3
 foreach {name type w l nf columns gates} {
     XRXP nm 0.5 0.13 1 {XP VSS} {FIRE_B}
@@ -48,9 +48,9 @@ kusl::rect psc -0.43 [expr {$y + 0.17}] -0.07 [expr {$y + 0.73}]
 kusl::rect metal1 -0.45 [expr {$y + 0.1}] -0.05 [expr {$y + 0.8}]
 
 # PMOS cross pair: four halves A B B A (A = MCPP, B = MCPN) between end dummies
-set y 9.8
-set below [band 7.0 {XP XN OUTP OUTN VDDG}]
-set above [band 12.2 {OUTN OUTP VDDG}]
+set y 10.3
+set below [band 7.5 {XP OUTP VDDG OUTN XN}]
+set above [band 12.7 {OUTN VDDG OUTP}]
 set x 1.89
 foreach {name w nf columns gates} {
     XDC1 1.5 1 {VDDG VDDG} {VDDG}
@@ -66,9 +66,9 @@ foreach {name w nf columns gates} {
 
 # Input pair in four single fingers INP INN INN INP, mirrored so that XN and XP carry alike drains,
 # tail halves and dummies at the ends
-set y 16.3
-set below [band 14.0 {XN XP TAIL VDDG}]
-set above [band 19.7 {INP INN TAIL FIRE_B}]
+set y 16.8
+set below [band 14.5 {VDDG XN TAIL XP}]
+set above [band 20.2 {FIRE_B TAIL INP INN}]
 set x 0.58
 foreach {name w l nf columns gates} {
     XTAIL1 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
@@ -83,12 +83,12 @@ foreach {name w l nf columns gates} {
     row $name $pm $w $l $nf $x $y $columns $gates
     set x [expr {$x + $nf * ($l + 0.38) + 0.92}]
 }
-set rail 22.0
+set rail 22.5
 
 # N-well over both PMOS rows, tapped to VDDG at the right
-kusl::rect nwell 0 9.8 [expr {$width + 0.7}] 19.4
-kusl::rect nsd [expr {$width - 0.05}] 10.4 [expr {$width + 0.45}] 17.9
-kusl::rect nsc $width 10.5 [expr {$width + 0.4}] 17.8
+kusl::rect nwell 0 10.3 [expr {$width + 0.7}] 19.9
+kusl::rect nsd [expr {$width - 0.05}] 10.9 [expr {$width + 0.45}] 18.4
+kusl::rect nsc $width 11.0 [expr {$width + 0.4}] 18.3
 
 # Straps join each net's bars: P side and supplies on the left, both outputs on the right
 proc strap {net x {extra {}}} {
@@ -107,9 +107,10 @@ strap OUTP [expr {$width + 1.4}]
 strap XN [expr {$width + 1.9}]
 strap TAIL [expr {$width + 2.4}]
 
-# Stretch the bars of each differential pair of nets over the same span, so both sides carry alike wire
+# Stretch the bars of each differential pair of nets over the same span, so both sides carry alike
+# wire; every band keeps FIRE_B away from them and gives each side alike neighbours
 foreach band $bands {
-    foreach net {OUTP OUTN XP XN} {
+    foreach net {OUTP OUTN XP XN VDDG} {
         if {[dict exists $band $net]} { kusl::reach [dict get $band $net] -2.2 [expr {$width + 2.66}] }
     }
 }
@@ -117,11 +118,11 @@ foreach band $bands {
 # Ports
 kusl::pin VSS metal2 $left -1.0 $right -0.5
 kusl::pin VDDG metal2 $left $rail $right [expr {$rail + 0.5}]
-kusl::pin INP metal2 4.7 19.7 5.7 19.96 input
-kusl::pin INN metal2 6.7 20.2 7.7 20.46 input
-kusl::pin FIRE_B metal2 -2.4 21.2 -1.8 21.46 input
-kusl::pin OUTN metal2 [expr {$width + 0.9}] 4.7 [expr {$width + 1.5}] 4.96 output
-kusl::pin OUTP metal2 [expr {$width + 1.4}] 5.2 [expr {$width + 2.0}] 5.46 output
+kusl::pin INP metal2 4.7 21.2 5.7 21.46 input
+kusl::pin INN metal2 6.7 21.7 7.7 21.96 input
+kusl::pin FIRE_B metal2 -2.4 20.2 -1.8 20.46 input
+kusl::pin OUTN metal2 [expr {$width + 0.9}] 6.2 [expr {$width + 1.5}] 6.46 output
+kusl::pin OUTP metal2 [expr {$width + 1.4}] 5.7 [expr {$width + 2.0}] 5.96 output
 
 kusl::bars
 save $cell
