@@ -17,10 +17,10 @@ proc row {args} {
 # NMOS row: reservoir, EN inverter's NMOS, VBP sleep clamp
 set nmos_y 2.0
 set below [kusl::band 0.0 {VSS EN VBP}]
-set above [kusl::band 5.6 {MID EN_B SLEEP}]
+set above [kusl::band 5.6 {MID EN_B SLEEPD}]
 row XKICK $nm 3 2 4 3.0 $nmos_y {VSS VSS VSS VSS VSS} {MID MID MID MID}
 row XENN $nm 0.5 0.13 1 13.4 $nmos_y {EN VSS} {EN_B}
-row XSLP $nm 0.5 0.13 1 14.6 $nmos_y {VBP VSS} {SLEEP}
+row XSLP $nm 0.5 0.13 1 14.6 $nmos_y {VBP VSS} {SLEEPD}
 kusl::rect psd 17.0 $nmos_y 18.0 [expr {$nmos_y + 1.0}]
 kusl::rect psc 17.2 [expr {$nmos_y + 0.2}] 17.8 [expr {$nmos_y + 0.8}]
 kusl::rect metal1 17.2 -0.05 17.5 [expr {$nmos_y + 0.8}]
@@ -54,7 +54,7 @@ kusl::via 7.4 16.4 7.8
 
 # Straps joining a net's bars, Metal1 down the left side
 foreach {net x ys} {
-    SLEEP -3.2 {6.6 21.0} EN_B -2.7 {6.1 15.0} EN -2.2 {0.5 9.3 14.5}
+    EN_B -2.7 {6.1 15.0} EN -2.2 {0.5 9.3 14.5}
     VBP -1.7 {1.0 8.8 14.0} MID -1.2 {5.6 7.8} VDDG -0.7 {7.3 15.9}
 } {
     kusl::strap $x $ys
@@ -73,6 +73,35 @@ kusl::rect via1 -1.7 9.95 -1.44 10.23
 kusl::rect metal1 -6.48 10.97 -4.52 11.25
 kusl::rect via1 -6.48 10.97 -5.98 11.25
 kusl::pin IBIAS metal2 -6.53 10.97 -5.93 11.57
+
+# Clamp delay: three 10 um rppd segments from SLEEP to SLEEPD and a gate capacitor on SLEEPD,
+# left of the straps; the first segment's top reaches SLEEP's bar, the last one's bottom SLEEPD's
+set ry 12.0
+foreach k {0 1 2} {
+    set sx [expr {-6.5 + 1.17 * $k}]
+    box $sx $ry $sx $ry
+    magic::gencell sg13g2::rppd XSLP$k w 0.5 l 10 m 1 nx 1 guard 0 bar 0 vias 0
+    select cell XSLP$k
+    cellname rename [instance list celldef] ${cell}_xslp$k
+    select clear
+}
+kusl::rect metal1 -6.48 [expr {$ry + 0.07}] -4.81 [expr {$ry + 0.23}]
+kusl::rect metal1 -5.31 [expr {$ry + 10.63}] -3.64 [expr {$ry + 10.79}]
+kusl::rect metal1 -6.48 20.95 -6.22 [expr {$ry + 10.79}]
+kusl::via -6.48 21.0 -6.22
+kusl::rect metal1 -4.14 5.32 -3.88 [expr {$ry + 0.23}]
+kusl::via -4.14 6.6 -3.88
+kusl::device $cell XSLPC $nm 3 2 1 -6.0 2.0
+kusl::rect metal1 -4.79 5.32 -3.88 5.48
+foreach x {-5.98 -3.6} {
+    kusl::rect metal1 $x -1.05 [expr {$x + 0.26}] 5.11
+    kusl::rect via1 $x -1.0 [expr {$x + 0.26}] -0.5
+}
+kusl::rect psd -7.1 2.2 -6.6 3.2
+kusl::rect psc -7.03 2.27 -6.67 3.13
+kusl::rect metal1 -7.03 -1.05 -6.67 3.13
+kusl::rect via1 -7.03 -1.0 -6.67 -0.5
+kusl::rect metal2 -7.1 -1.0 $left -0.5
 
 # Supply rails and taps
 kusl::rect metal1 17.2 -1.05 17.5 0.26

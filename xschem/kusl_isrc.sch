@@ -71,7 +71,17 @@ C {lab_pin.sym} 180 680 2 0 {name=l34 sig_type=std_logic lab=VSS}
 T {half the PMOS width, as in the other inverters} 250 720 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 680 0 0 {name=MSLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 650 2 0 {name=l35 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 620 680 0 1 {name=l36 sig_type=std_logic lab=SLEEP}
+C {lab_pin.sym} 620 680 0 1 {name=l36 sig_type=std_logic lab=SLEEPD}
 C {lab_pin.sym} 660 710 2 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 680 2 0 {name=l38 sig_type=std_logic lab=VSS}
-T {holds VBP at VSS in sleep, so the diode charges it from a known level at release; minimum size} 730 720 0 0 0.18 0.18 {layer=4}
+T {holds VBP at VSS in sleep and until VDDG is up, so the diode charges VBP from below at release} 730 720 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/rppd.sym} 1120 680 0 0 {name=RSLP w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1 value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"}
+C {lab_pin.sym} 1120 650 0 0 {name=l39 sig_type=std_logic lab=SLEEP}
+C {lab_pin.sym} 1120 710 0 0 {name=l40 sig_type=std_logic lab=SLEEPD}
+T {about 16 kOhm; with MSLPC it holds the clamp about 1 ns past release, while the header lifts VDDG} 1210 720 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 680 0 0 {name=MSLPC l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 650 2 0 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 680 0 1 {name=l42 sig_type=std_logic lab=SLEEPD}
+C {lab_pin.sym} 1620 710 2 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 680 2 0 {name=l44 sig_type=std_logic lab=VSS}
+T {about 55 fF of gate for the clamp's delay} 1690 720 0 0 0.18 0.18 {layer=4}
