@@ -79,3 +79,70 @@ check that each measured delay is under 2 ns.
 
 **Measures found no crossing.** Two block benches. ngspice reads `>` and `<` inside `let` as output
 redirection, and unsaved vectors cannot be measured. Fix: `gt` and `lt`, and every measured vector saved.
+
+## Drawn core (layout/)
+
+Figures in this section come from `signoff run signoff/kusl_core.toml --only drawn` for DRC and LVS, and
+from `signoff sim` of the core bench with probes added (a scratch copy of benches/core.sp) at the corner
+named, on the extracted core, during the drawing work of 2026-12-23.
+
+**Leaves grew geometry between runs.** Magic's `load` read back the view that an earlier run had saved,
+and the script painted over it, so DEC and REF shorted. Fix: the shared layout procedures delete the
+cell's own views from the build folder before the script draws, and `make` deletes a stale GDS first.
+
+**Gate widths of 0.12 um in the core.** The core first loaded its leaves from their .mag views, in which
+Magic had saved the renamed device cells without their half-lambda scale, so 0.13 um gates were rounded.
+Fix: the core script reads each leaf from its own GDS with `gds readonly true`, the views that DRC and
+LVS already passed.
+
+**rppd was no device in LVS.** Magic writes the kit's rppd without the EXTBlock layer. Fix:
+layout/extblock.py adds EXTBlock over each resistor body after Magic writes a GDS, sized from the body,
+since a box over the whole generated cell broke EXTB.b and EXTB.c between segments.
+
+**DEC and REF coupled by 14.7 fF.** The converter's DEC and REF straps ran 0.24 um apart for 12 um and
+their bars alternated in every band; the pair to the StrongARM ran at the minimum spacing too. Fix:
+converter straps 1.64 um apart, at the tree's own pin pitch, bars ordered DEC, TAIL, REF, and the pair
+routed 1.2 um apart: 5.6 fF.
+
+**FIRE 2.6 ns after the edge.** The drawn replica node carried 10-14 fF of wire, and REP's bars and strap
+ran beside TRIPB's, whose opposite swing added 7.4 fF of Miller coupling. Fix: REP's bars and strap kept
+away from TRIPB's (0.9 fF left), the rppd placed beside the replica's devices, and the replica re-timed
+twice on the drawn node: 110 um at 30 uA, then 80 um at 40 uA. A shorter resistor alone made FIRE later,
+because IR fell towards the trip point. A replica mirror at L = 0.5 um, tried to cut VBP's capacitance,
+also made FIRE later at typical (2.0 ns) and was withdrawn.
+
+**Read delay 3.2 ns at tt and 4.4 ns at ss_cold on the extracted core.** The wire on the StrongARM's
+outputs, the SR latch's set, reset and latch nodes (25-32 fF each) and the clock buffers' RST and
+EN_B lines (24 and 57 fF) had not been in the estimates. Steps, each on the extracted core: replica
+re-timed (2.66 ns at tt); StrongARM outputs brought to one side next to the SR latch, clock buffers
+sized for their drawn lines (4.16 ns at ss_cold); SR latch drivers doubled (3.75 ns); StrongARM cross
+pairs and tail enlarged (3.44 ns); SR latch drawn as two groups with shorter lines (3.28 ns); replica at
+80 um and 40 uA (3.08 ns, 1.91 ns at tt in readall). A stronger trip inverter NMOS (2 um) moved FIRE
+0.2 ns earlier at ss_cold but cost 5-8 mV of P margin and was not kept. The row stays open with its
+best figure in signoff/pending; the remaining time is wire on the StrongARM's and SR latch's inner nodes.
+
+**StrongARM offset 19 mV, then 103 mV, with no mismatch.** The first drawn StrongARM shared diffusions
+so that one side's drains carried two edge columns and the other's one, and its bars reached the two
+sides over different lengths (19 mV). Stretching the differential bars over the same span then put
+OUTP's full-length bar beside FIRE_B's, whose edge kicked one output only (103 mV). Fix: input pair and
+NMOS cross pair in mirrored single-finger halves, and bands ordered so that each output and inner node
+has alike neighbours and FIRE_B none: -4.5 mV at tt (offset bench, no mismatch, wide search).
+
+**First read after wake 2.7 ns to FIRE.** VBP rose with VDDG through the mirrors' gate capacitance at
+release and was then pulled down only by the 10 uA bias sink, so the first reads ran on little current,
+and the SR latch's small CLR inverter (0.3/0.15 um) released the set late. Fix: the VBP clamp is held
+about 1 ns past release by an rppd and gate-capacitor delay, so VBP settles from below, and the CLR
+inverter is 2/1 um. wake_time 7.97 ns at tt (first edge 5.5 ns after release).
+
+**Narrow fingers misplaced.** The generator widens a finger narrower than 0.3 um around its contacts and
+moves its gate pad, so the 0.15 um CLR inverter NMOS failed M1.b. Fix: the shared procedures place
+columns and gate pads of narrow fingers as the generator draws them.
+
+**Tree (drawn by a helper).** M1.e failed at a 1.85 um bit-line pitch, where risers ran 0.20 um apart over
+more than 1 um; the pitch is 1.87 um. The dummy's R3 line first ran over the real N3_1 line with 2.0 fF
+of coupling; it runs below the level-3 select lines now (0.26 fF).
+
+**Reference and address drivers (drawn by a helper).** Tap contacts painted without diffusion around
+them failed Cnt.c and Cnt.g2; each tap now has pSD or nSD 0.1 um around its contact. The parallel legs
+are five 8 um rppd segments each; the extra contact heads make each leg about 2.7% higher than one
+40 um piece (ngspice, resistor models only), alike on both legs.
