@@ -1,7 +1,9 @@
 KUSL StrongARM input-referred offset
 
 .param dv=0
-.param vcm=0.25
+* common mode of the reads: mean of DEC (226 mV) and REF (319 mV) at FIRE on a P read,
+* readall bench on the drawn core at tt, 2026-12-23; the second search repeats the former 0.25 V
+.param vcm=0.273
 
 * supply
 vdd vddg 0 {vdd}
@@ -30,60 +32,73 @@ xff q clk rd vddg vddg 0 sg13g2_dfrbpq_1
 rclk clk 0 1k
 
 .control
+set num_threads=1
 save v(outp) v(outn)
 
-* bisect the differential at which OUTP wins, from a checked bracket
+* bisect the differential at which OUTP wins, from a checked bracket, at each common mode
 * Search values live in the const plot, so every new transient sees them.
 setplot const
-let lo = -40m
-let hi = 40m
-let found = 1
+let mode = 0
+foreach cm 0.273 0.25
+  setplot const
+  alterparam vcm = $cm
+  let lo = -40m
+  let hi = 40m
+  let found = 1
 
-alterparam dv = $&lo
-reset
-tran 5p 4n
-let np = length(time)
-let dend = v(outp)[np-1] - v(outn)[np-1]
-if dend gt 0
-  setplot const
-  let found = 0
-end
-alterparam dv = $&hi
-reset
-tran 5p 4n
-let np = length(time)
-let dend = v(outp)[np-1] - v(outn)[np-1]
-if dend lt 0
-  setplot const
-  let found = 0
-end
-setplot const
-if found eq 0
-  echo "error: offset outside the search range"
-end
-
-let step = 0
-while (step lt 10) & (found eq 1)
-  setplot const
-  let mid = (lo + hi)/2
-  alterparam dv = $&mid
+  alterparam dv = $&lo
   reset
   tran 5p 4n
   let np = length(time)
   let dend = v(outp)[np-1] - v(outn)[np-1]
   if dend gt 0
     setplot const
-    let hi = mid
-  else
-    setplot const
-    let lo = mid
+    let found = 0
   end
-  let step = step + 1
-end
+  setplot const
+  alterparam dv = $&hi
+  reset
+  tran 5p 4n
+  let np = length(time)
+  let dend = v(outp)[np-1] - v(outn)[np-1]
+  if dend lt 0
+    setplot const
+    let found = 0
+  end
+  setplot const
+  if found eq 0
+    echo "error: offset outside the search range"
+  end
 
-if found eq 1
-  let offset_mv = 1e3*(lo + hi)/2
-  echo "offset_mv = $&offset_mv"
+  let step = 0
+  while (step lt 10) & (found eq 1)
+    setplot const
+    let mid = (lo + hi)/2
+    alterparam dv = $&mid
+    reset
+    tran 5p 4n
+    let np = length(time)
+    let dend = v(outp)[np-1] - v(outn)[np-1]
+    if dend gt 0
+      setplot const
+      let hi = mid
+    else
+      setplot const
+      let lo = mid
+    end
+    let step = step + 1
+  end
+
+  setplot const
+  if found eq 1
+    let offset = 1e3*(lo + hi)/2
+    if mode eq 0
+      echo "offset_mv = $&offset"
+    else
+      echo "offset_cm025_mv = $&offset"
+    end
+  end
+  let mode = mode + 1
 end
 .endc
 .end
