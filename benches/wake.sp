@@ -3,6 +3,8 @@ KUSL wake: first correct read after power-gate release
 
 * The first rising CLK edge comes tfirst_ps after SLEEP is released, stepped on a 0.5 ns
 * grid. Cell 0 is read each time: antiparallel in one run, parallel in the other.
+* Asleep for 12 ns first, so that the clamp's delay node starts charged, as after a real sleep.
+.param tsleep=12n
 .param tfirst_ps=5000 tlead={tsleep+tedge/2+tfirst_ps*1e-12}
 
 * address 0, screens off
@@ -20,7 +22,7 @@ let picoseconds = 1000
 while picoseconds <= 13000
   alterparam tfirst_ps = $&picoseconds
   set tag = $&picoseconds
-  let stop = 2.1e-9 + picoseconds*1e-12 + 1.05e-8
+  let stop = 12.1e-9 + picoseconds*1e-12 + 1.05e-8
 
   * antiparallel cell: RD must rise
   alterparam bits = 1

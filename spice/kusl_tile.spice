@@ -43,19 +43,8 @@ xref2a RM RB mtj state=1 dt={refdt4} dr={refdr4}
 * output register, behind the power gate like the rest of the tile
 xreg Q CLK RD VDDG VDDG VSS sg13g2_dfrbpq_1
 
-* estimated wire loads; DEC and REF are routed as a matched pair
-xwdec DEC VSS cparasitic c=10f
-xwref REF VSS cparasitic c=10f
-xwsel3 SEL3 VSS cparasitic c=12f
-xwsel2 SEL2 VSS cparasitic c=12f
-xwsel1 SEL1 VSS cparasitic c=12f
-xwsel0 SEL0 VSS cparasitic c=12f
-xwselb3 SELB3 VSS cparasitic c=12f
-xwselb2 SELB2 VSS cparasitic c=12f
-xwselb1 SELB1 VSS cparasitic c=12f
-xwselb0 SELB0 VSS cparasitic c=12f
+* estimated wire loads on the nets outside the drawn core: the clock input and the junctions'
+* source line; the core's own wiring comes from its extracted netlist
 xwclk CLK VSS cparasitic c=15f
-xwfire FIRE VSS cparasitic c=6f
-xwrd RD VSS cparasitic c=5f
 xwsl SL VSS cparasitic c=15f
 .ends kusl_tile
