@@ -2,9 +2,12 @@ KUSL design review
 =================
 
 The plan was reviewed before any circuit existed, by reading it against the specification and working
-concrete cases through it. A second reading of the plan found one more case (A1). Each row gives the
-failing case, its severity, the fix, and the run that shows the fix now. Figures come from the
-sign-off run named in the last column (schematic with estimated wires; the core is not drawn yet).
+concrete cases through it. A second reading of the plan found one more case (A1). A third reading, of
+the first cut's figures and the plan for the drawn core, gave S1 to S6. A fourth, of the changes made
+while drawing the core, gave D1 to D5. Each row gives the failing case, its severity, the fix, and the
+run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the schematic; rows S and D
+name the sign-off run of 2026-12-23 on the extracted core (`make test` on a clean clone) unless
+they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +59,8 @@ sign-off run named in the last column (schematic with estimated wires; the core 
      - High
      - Once drawn, kusl_core is listed with its layout, its leaves leave the list, and the decks include
        only the tile.
-     - Not built yet: the drawn core is on the list of open items.
+     - Rows read_delay, sensing_margin and latch_offset_sigma name the extracted netlist in the sign-off
+       report of 2026-12-23 (signoff/kusl.toml lists kusl_core, kusl_sa and kusl_sr with their layouts).
    * - R8
      - The converter pair's mismatch was in no budget and not in the model.
      - Medium
@@ -77,3 +81,76 @@ sign-off run named in the last column (schematic with estimated wires; the core 
        on every read; a typical-corner run reads four more tables (bit = A0, A1, A2, A3) and checks every
        value, and the checker decodes the address from the pins at each edge.
      - Row read_address_tables (addrmap bench) at tt. Met (CI run of 2026-12-22): 64 of 64.
+   * - S1
+     - Extraction eats the read-delay reserve: wire on the latch's inner nets and the replica node.
+     - High
+     - Tile wire estimates raised to the floorplan's before drawing (ss_cold 2.108 ns on the schematic,
+       against the 2.1 ns aim); on the drawn core the replica re-timed twice, the clock buffers, SR
+       latch and StrongARM sized for their drawn lines, and the SR latch redrawn shorter.
+     - Row read_delay on the extracted core. Missed at the slow corners: RESULT_S1. Open in
+       signoff/pending with the attempts in doc/failures.md.
+   * - S2
+     - The SR latch's skewed inputs sit near the StrongARM's common-mode plateau, so a small input can
+       pulse both set and reset.
+     - High
+     - A latch bench at +-1, +-3 and +-10 mV at every corner and over 30 samples at tt counts such reads.
+       The switching point was kept, with the skewed gates' devices scaled together.
+     - Rows latch_small_inputs and latch_small_inputs_mismatch: RESULT_S2. The gap above the plateau is
+       84 mV at tt and under 100 mV at ss_cold and fs_cold (finding D3), so the aim of 100 mV is not met.
+   * - S3
+     - The offset was taken at 0.25 V, not at the common mode of a read at FIRE.
+     - Medium
+     - The offset bench biases at 0.273 V, DEC and REF's mean at FIRE on a P read at tt, and prints the
+       offset at 0.25 V beside it.
+     - Rows latch_offset_sigma and latch_offset_sigma_cm025 (stretch): RESULT_S3.
+   * - S4
+     - The first read after wake was slow and only loosely judged; VBP started wherever VDDG dragged it.
+     - High
+     - The wake check asks every read's limits of the first read; VBP is clamped to VSS in sleep and
+       about 1 ns past release.
+     - Row wake_time: RESULT_S4. At ss_cold the first read cannot meet read_delay (S1), and the clamp
+       does not hold VBP during the fastest part of VDDG's rise (finding D1).
+   * - S5
+     - The model's agreement would depend on the law chosen.
+     - Medium
+     - Fit over 4.47, 5, 7 and 8.4 kOhm and +-200 Ohm; compare only at 4 and 10 kOhm.
+     - Not built yet: the model is on the list of open items.
+   * - S6
+     - After drawing, the front-end rows would stop running or stop seeing the layout.
+     - High
+     - The frontend bench runs on the drawn core with MTJs; a planted layout fault (REF detoured beside
+       FIRE_B) must fail reference_balance.
+     - Rows converter_loop_gain and reference_balance on the extracted core: RESULT_S6. With the fault,
+       reference_balance reads +8.0 fF at tt (signoff sim, 2026-12-23).
+   * - D1
+     - At ss_cold VDDG rises 0.7 V in 0.2 ns at release and couples VBP up through about 0.25 pF of mirror
+       gate faster than the 0.5 um clamp can hold it; the first read then runs on a starved mirror
+       (FIRE_B 3.9 ns after the edge, P margin 42 mV, one ngspice run of the reviewer's at ss_cold).
+     - High
+     - Proposed: soft-start the header (a small PMOS first), a wider clamp released after the header,
+       and less gate on VBP. Not done yet.
+     - Row wake_time at ss_cold, open in signoff/pending.
+   * - D2
+     - Energy per read: the source and the replica stay on for all of CLK high, and the drawn lines add
+       charge (1.47 to 1.54 pJ at tt in runs of 2026-12-23 before the tile's double-counted wire loads
+       were removed).
+     - High
+     - Proposed: turn the current source and the replica switch off once the decision is latched.
+     - Row energy_per_read: RESULT_D2.
+   * - D3
+     - The SR latch's switching point is 39 mV (ss_cold) and 56 mV (fs_cold) above the StrongARM's
+       plateau, and the skewed set path costs about 1 ns of read delay at ss_cold.
+     - Medium
+     - Proposed: set and reset gated by the decision itself, which needs no skew.
+     - Rows latch_small_inputs (no bad read at any corner) and read_delay (S1).
+   * - D4
+     - The tile still added the schematic's wire estimates on DEC, REF, the select lines and FIRE on
+       top of the extracted core.
+     - Low
+     - The tile keeps estimates only on CLK and SL, outside the core.
+     - spice/kusl_tile.spice; the figures of the sign-off run.
+   * - D5
+     - The wake bench slept only 2 ns, so the clamp's delay node was not charged as after a real sleep.
+     - Low
+     - The wake bench sleeps 12 ns before release.
+     - benches/wake.sp.
