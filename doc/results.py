@@ -43,12 +43,14 @@ def main(values="build/signoff/kusl/spec/values.csv", run="signoff run"):
         figures = found.get(name, {})
         cells = [f"{figures[corner]:.4g}" if corner in figures else "" for corner in CORNERS]
         if not figures:
-            status = "pending: not built" if name in pending else "stretch, not run" if row.get("stretch") else "not run"
+            status = "pending" if name in pending else "stretch, not run" if row.get("stretch") else "not run"
         else:
             low, high = row.get("min", -float("inf")), row.get("max", float("inf"))
             met = all(low <= value <= high for value in figures.values())
             status = ("met" if met else "missed") + (", pending" if name in pending else "") + (" (stretch)" if row.get("stretch") else "")
-        kind = {"configured": "schematic"}.get(netlist.get(name, ""), netlist.get(name, ""))
+        # signoff says "configured" for the netlists the configuration names, which here are the drawn
+        # core and the kit cells, extracted
+        kind = {"configured": "extracted", "layout": "extracted"}.get(netlist.get(name, ""), netlist.get(name, ""))
         print(f"| {name} | {limits(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {kind} | {status} |")
     print(f"\nFigures: {run}, spec/values.csv.")
 
