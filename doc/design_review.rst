@@ -5,9 +5,8 @@ The plan was reviewed before any circuit existed, by reading it against the spec
 concrete cases through it. A second reading of the plan found one more case (A1). A third reading, of
 the first cut's figures and the plan for the drawn core, gave S1 to S6. A fourth, of the changes made
 while drawing the core, gave D1 to D5. Each row gives the failing case, its severity, the fix, and the
-run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the schematic; rows S and D
-name the sign-off run of 2026-12-23 on the extracted core (`make test` on a clean clone) unless
-they say otherwise.
+run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the schematic; the figures of rows S and D come from
+`signoff sim` runs of signoff/kusl.toml on 2026-12-23, on the extracted core, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +86,7 @@ they say otherwise.
      - Tile wire estimates raised to the floorplan's before drawing (ss_cold 2.108 ns on the schematic,
        against the 2.1 ns aim); on the drawn core the replica re-timed twice, the clock buffers, SR
        latch and StrongARM sized for their drawn lines, and the SR latch redrawn shorter.
-     - Row read_delay on the extracted core. Missed at the slow corners: RESULT_S1. Open in
+     - Row read_delay on the extracted core. Missed at the slow corners: 3.41 ns at ss_cold and 2.70 ns at fs_cold; met at tt (2.05 ns), sf_hot (2.42 ns) and ff_hot (1.61 ns). Open in
        signoff/pending with the attempts in doc/failures.md.
    * - S2
      - The SR latch's skewed inputs sit near the StrongARM's common-mode plateau, so a small input can
@@ -95,20 +94,20 @@ they say otherwise.
      - High
      - A latch bench at +-1, +-3 and +-10 mV at every corner and over 30 samples at tt counts such reads.
        The switching point was kept, with the skewed gates' devices scaled together.
-     - Rows latch_small_inputs and latch_small_inputs_mismatch: RESULT_S2. The gap above the plateau is
+     - Rows latch_small_inputs and latch_small_inputs_mismatch: 0 bad reads at all five corners, and in each of 30 samples at tt. The gap above the plateau is
        84 mV at tt and under 100 mV at ss_cold and fs_cold (finding D3), so the aim of 100 mV is not met.
    * - S3
      - The offset was taken at 0.25 V, not at the common mode of a read at FIRE.
      - Medium
      - The offset bench biases at 0.273 V, DEC and REF's mean at FIRE on a P read at tt, and prints the
        offset at 0.25 V beside it.
-     - Rows latch_offset_sigma and latch_offset_sigma_cm025 (stretch): RESULT_S3.
+     - Rows latch_offset_sigma and latch_offset_sigma_cm025 (stretch): 4.5 mV sigma at 0.273 V and 4.8 mV at 0.25 V, 30 samples at tt; the StrongARM alone has -4 mV mean.
    * - S4
      - The first read after wake was slow and only loosely judged; VBP started wherever VDDG dragged it.
      - High
      - The wake check asks every read's limits of the first read; VBP is clamped to VSS in sleep and
        about 1 ns past release.
-     - Row wake_time: RESULT_S4. At ss_cold the first read cannot meet read_delay (S1), and the clamp
+     - Row wake_time: 7.97 ns at tt (first edge 5.5 ns after release); no first edge on the grid passes at ss_cold, fs_cold and sf_hot. At ss_cold the first read cannot meet read_delay (S1), and the clamp
        does not hold VBP during the fastest part of VDDG's rise (finding D1).
    * - S5
      - The model's agreement would depend on the law chosen.
@@ -120,7 +119,7 @@ they say otherwise.
      - High
      - The frontend bench runs on the drawn core with MTJs; a planted layout fault (REF detoured beside
        FIRE_B) must fail reference_balance.
-     - Rows converter_loop_gain and reference_balance on the extracted core: RESULT_S6. With the fault,
+     - Rows converter_loop_gain and reference_balance on the extracted core: loop gain 0.69 to 0.81 and C(REF) - C(DEC) -2.9 to -4.2 fF over the five corners. With the fault,
        reference_balance reads +8.0 fF at tt (signoff sim, 2026-12-23).
    * - D1
      - At ss_cold VDDG rises 0.7 V in 0.2 ns at release and couples VBP up through about 0.25 pF of mirror
@@ -136,7 +135,7 @@ they say otherwise.
        were removed).
      - High
      - Proposed: turn the current source and the replica switch off once the decision is latched.
-     - Row energy_per_read: RESULT_D2.
+     - Row energy_per_read: 1.57 pJ at tt, missed, open in signoff/pending.
    * - D3
      - The SR latch's switching point is 39 mV (ss_cold) and 56 mV (fs_cold) above the StrongARM's
        plateau, and the skewed set path costs about 1 ns of read delay at ss_cold.
