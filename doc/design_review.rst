@@ -35,7 +35,7 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
      - Legs and switches at the VSS end, an always-on copy of the bypass in the cells' source line, an
        off copy of the parallel leg on DEC.
      - Row reference_balance, C(REF) - C(DEC) from the schematic with estimated wires, and the four
-       screen rows at all five corners. Met (CI run of 2026-12-22): -1.3 to -2.0 fF; every screen row met at all five corners. The extracted figure waits for the drawn core.
+       screen rows at all five corners. Met (CI run of 2026-12-22): -1.3 to -2.0 fF; every screen row met at all five corners. On the extracted core (2026-12-23): -2.9 to -4.2 fF, and every screen row met at the five corners.
    * - R4
      - RD is held, so a read of an equal bit, or the SR latch's power-up state, can pass without a read.
      - High
@@ -65,7 +65,7 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
      - Medium
      - Converter pair at most 4 mV referred to DEC/REF, common-centroid; the model's offset is the decision
        path's, from a fixed-seed mismatch run.
-     - Not built yet: the model is on the list of open items. The latch alone: row latch_offset_sigma. Met (CI run of 2026-12-22): 5.9 mV sigma of 30 samples at tt. The converter pair's share is not measured yet.
+     - Not built yet: the model is on the list of open items. The latch alone: row latch_offset_sigma. Met (CI run of 2026-12-22): 5.9 mV sigma of 30 samples at tt. On the extracted core (2026-12-23): StrongARM 4.5 mV; the decision path 9.7 mV (row decision_offset_sigma, open), of which the converter pair is about 8.5 mV against its 4 mV budget.
    * - R9
      - The energy budget missed the address lines and the replica branch.
      - Low
