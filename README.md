@@ -72,9 +72,10 @@ the SR latch writes RD. The flip-flop presents read n at Q after edge n + 1.
 | kusl_sa | PMOS-input StrongARM latch | INP INN FIRE_B OUTP OUTN VDDG VSS |
 | kusl_sr | skewed inverters, SR latch, RD driver | OUTP OUTN CLR RD VDDG VSS |
 
-The leaf cells are xschem schematics in `xschem/`. `spice/kusl_core.spice` joins them into the core,
-and `spice/kusl_tile.spice` adds the 16 cell MTJs, the 4 reference MTJs, the flip-flop and the
-estimated wire loads. The tile's pins are VDD VSS SLEEP IBIAS CLK A3..A0 SCR_AP SCR_P RD Q.
+The leaf cells are xschem schematics in `xschem/`, and each has its layout script in `layout/`.
+`spice/kusl_core.spice` joins them into the core, and `spice/kusl_tile.spice` adds the 16 cell MTJs,
+the 4 reference MTJs, the flip-flop and the wire estimates outside the core. Sign-off simulates the core
+from its extracted layout. The tile's pins are VDD VSS SLEEP IBIAS CLK A3..A0 SCR_AP SCR_P RD Q.
 
 ### Tile pins
 
