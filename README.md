@@ -26,7 +26,38 @@ bit 1) with the oxide-thickness and radius spread of the specification (`spice/m
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification's locked limits and the project's own rows, on the extracted core
+(capacitance only) and the kit's cells from their own layout, extracted. Figures come from the
+`signoff run signoff/kusl.toml` of a clean clone on 2026-12-23 (wake, screen, frontend, standby,
+addrmap, latch, offset) and from `signoff sim signoff/kusl.toml readall energy` of the same commit's
+layout at the five corners (read, energy); the decision figure is a `signoff sim` of 30 samples at tt
+on the same day. Open rows are listed, with their reasons, in `signoff/pending`.
+`python3 doc/results.py VALUES.csv` writes such a table from a run's `spec/values.csv`.
+
+| row | limit | unit | tt | ss_cold | ff_hot | sf_hot | fs_cold | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|
+| read_all_typical | ≥ 32 | bits | 32 |  |  |  |  | extracted | met |
+| read_all | ≥ 32 | bits | 32 | 32 | 32 | 32 | 32 | extracted | met |
+| read_delay | ≤ 2.5 | ns | 2.052 | 3.407 | 1.609 | 2.424 | 2.699 | extracted | missed, pending |
+| sensing_margin | ≥ 50 | mV | 86.29 | 76.06 | 104.3 | 81.53 | 72.57 | extracted | met |
+| latch_offset_sigma | ≤ 10 | mV | 4.44 |  |  |  |  | extracted | met (30 samples, mean -3.9 mV) |
+| wake_time | ≤ 15 | ns | 3.809 | none | 2.436 | none | none | extracted | missed, pending |
+| energy_per_read | ≤ 1.5 | pJ | 1.572 |  |  |  |  | extracted | missed, pending |
+| standby_current | ≤ 50 | nA |  |  | 20.82 |  |  | extracted | met |
+| screen_ap_weak, screen_ap_good, screen_p_weak, screen_p_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
+| model_margin_agreement | ≤ 15 | % |  |  |  |  |  |  | pending: model not built |
+| model_fail_rate | ≤ 10 | % |  |  |  |  |  |  | stretch, not run |
+| scan_bench, scan_reset, scan_routed, scan_setup_slack, scan_hold_slack | as locked |  |  |  |  |  |  |  | pending: sequencer not built |
+| read_address_tables | ≥ 64 | bits | 64 |  |  |  |  | extracted | met |
+| latch_small_inputs | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| latch_small_inputs_mismatch | ≤ 0 |  | 0 in 30 samples |  |  |  |  | extracted | met |
+| decision_offset_sigma | ≤ 7.2 | mV | 9.69 |  |  |  |  | extracted | missed, pending |
+| converter_loop_gain | ≤ 0.9 |  | 0.7298 | 0.8115 | 0.6856 | 0.7209 | 0.7892 | extracted | met |
+| reference_balance | ≥ -5 and ≤ 5 | fF | -3.093 | -4.049 | -2.874 | -4.175 | -3.459 | extracted | met |
+| core_margin (signoff/kusl_core.toml) | ≥ 50 | mV | 86.71 | 76.32 | 104.8 | 81.90 | 72.87 | extracted | met |
+
+"none" means that no first edge on the wake bench's grid gave a first read within every read's
+limits at that corner.
 
 ## Use
 
