@@ -107,7 +107,7 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
      - High
      - The wake check asks every read's limits of the first read; VBP is clamped to VSS in sleep and
        about 1 ns past release.
-     - Row wake_time: 7.97 ns at tt (first edge 5.5 ns after release); no first edge on the grid passes at ss_cold, fs_cold and sf_hot. At ss_cold the first read cannot meet read_delay (S1), and the clamp
+     - Row wake_time: 3.81 ns at tt and 2.44 ns at ff_hot (12 ns of sleep before release); no first edge on the grid passes at ss_cold, fs_cold and sf_hot. At ss_cold the first read cannot meet read_delay (S1), and the clamp
        does not hold VBP during the fastest part of VDDG's rise (finding D1).
    * - S5
      - The model's agreement would depend on the law chosen.
