@@ -123,7 +123,7 @@ from its extracted layout. The tile's pins are VDD VSS SLEEP IBIAS CLK A3..A0 SC
 | Q | out | RD registered on the next rising edge |
 
 After SLEEP falls, CLR holds RD at 0 until the first read fires, and the first rising edge may come
-about 2 ns after release at tt (the wake bench's grid; wake_time in the results for every corner). A cell reads 1 in normal mode above the 5.71 kOhm reference.
+1.5 ns after release at tt and 1 ns at ff_hot (the wake bench's grid; wake_time in the results for every corner). A cell reads 1 in normal mode above the 5.71 kOhm reference.
 In antiparallel-screen mode a cell that reads 0 is marginal, and in parallel-screen mode a cell that reads 1 is.
 Both screen pins high is not a use; the tile then reads against about 6 kOhm and nothing is harmed.
 
