@@ -154,6 +154,10 @@ reset
 op
 let opdiff = 1000*(v(dec) - v(ref))
 echo balance_op_diff_mv = "$&opdiff"
+* the source must carry the read's current here: with CLK high the StrongARM may be found
+* decided, and RUN then turns the source off (judged as read_state_ua at both balance points)
+let istate = 1e6*((v(bl6) - v(sl))/8400 + (v(rt) - v(rb))/5714.3)
+echo read_state_ua = "$&istate"
 foreach column 1 2
   let into_dec = 2 - $column
   let into_ref = $column - 1
@@ -195,6 +199,7 @@ let rtree = (v(dec) - v(bl6))/icell
 echo rtree_ohm = "$&rtree"
 let ieval = 1e6*(icell + iref)
 echo ieval_ua = "$&ieval"
+echo read_state_ua = "$&ieval"
 
 * impedance matrix of DEC and REF at 500 MHz, one column for each injection, for the
 * post script's C(REF) - C(DEC)

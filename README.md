@@ -166,7 +166,7 @@ inverter are the kit's cells, simulated from the kit's own layout, extracted.
 | offset | the StrongARM alone, fed through 5 kOhm at the common mode that DEC and REF have at FIRE on a P read, loaded by kusl_sr and the flip-flop, offset found by bisection; 30 fixed-seed samples; the offset at 0.25 V is printed beside it | latch_offset_sigma, latch_offset_sigma_cm025 (stretch) |
 | latch | the StrongARM, SR latch and flip-flop at inputs of +-1, +-3 and +-10 mV: reads in which both set and reset pulse, or RD differs from the StrongARM's decision | latch_small_inputs, latch_small_inputs_mismatch |
 | decision | the drawn core with bench resistors: the cell resistance at which the decision flips, referred to DEC - REF by the margin per ohm of the same run; 30 fixed-seed samples | decision_offset_sigma |
-| frontend | the drawn core with MTJs: margins at FIRE, loop gain at the AP-screen balance point, C(REF) - C(DEC) from the 2x2 admittance at 500 MHz | converter_loop_gain, reference_balance |
+| frontend | the drawn core with MTJs: margins at FIRE, loop gain at the AP-screen balance point, C(REF) - C(DEC) from the 2x2 admittance at 500 MHz, and the source current at those two operating points | converter_loop_gain, reference_balance, loop_gain_read_state |
 | core | the drawn core alone (`signoff/kusl_core.toml`), junctions as bench resistors (10 kOhm, 4 kOhm, the reference as four junctions): margin at FIRE | core_margin |
 
 The read checks are in `benches/readout.py` and `benches/latchreads.py`, which the benches run on their
