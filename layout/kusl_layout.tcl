@@ -169,7 +169,19 @@ proc kusl::group {cell x0 levels bands nmos pmos straps {cross {}}} {
     kusl::strap [expr {$end + 0.16}] [list [dict get $below_p VDDG] $rail]
     kusl::rect metal1 [expr {$end + 0.12}] [expr {$pmos_y + 0.4}] [expr {$end + 0.46}] [expr {$pmos_y + 1.4}]
     kusl::bars
-    return [list [expr {$end + 1.5}] $found]
+    return [list [expr {$end + 1.5}] $found $end]
+}
+
+# Metal2 bars that join one net's straps across groups: bars is {net y ...}, straps {net {x ...}};
+# returns {net {x y}}, the bar's left end, for a pin
+proc kusl::crossbars {bars straps} {
+    set ends [dict create]
+    dict for {net y} $bars {
+        set xs [lsort -real [dict get $straps $net]]
+        kusl::rect metal2 [expr {[lindex $xs 0] - 0.05}] $y [expr {[lindex $xs end] + 0.31}] [expr {$y + 0.26}]
+        dict set ends $net [list [lindex $xs 0] $y]
+    }
+    return $ends
 }
 
 # Label a port on metal over the current box

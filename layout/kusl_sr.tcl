@@ -28,11 +28,10 @@ lassign [kusl::group $cell 0 $levels {
     XSPC 0.3 0.13 1 {SETB VDDG} {CLRB}
     XRP 2 0.13 2 {RSTB VDDG RSTB} {OUTN OUTN}
     XRPC 0.3 0.13 1 {RSTB VDDG} {CLRB}
-} {CLR CLRB SETB OUTP OUTN RSTB} $cross] x found
+} {CLR CLRB SETB OUTP OUTN RSTB} $cross] x found end
 dict for {net sx} $found { dict lappend straps $net $sx }
 
 # VDDG bars between CLR/CLRB and the StrongARM outputs in both gate bands, on the group's N-well tap strap
-set end [expr {$x - 1.5}]
 kusl::rect metal1 [expr {$end + 0.16}] 7.85 [expr {$end + 0.42}] 9.8
 foreach y {7.9 16.0} {
     kusl::rect metal2 -0.05 $y [expr {$end + 0.47}] [expr {$y + 0.26}]
@@ -72,10 +71,7 @@ lassign [kusl::group $cell $x $levels {
 dict for {net sx} $found { dict lappend straps $net $sx }
 
 # Shared bars between the groups' straps
-dict for {net y} $cross {
-    set xs [lsort -real [dict get $straps $net]]
-    kusl::rect metal2 [expr {[lindex $xs 0] - 0.05}] $y [expr {[lindex $xs end] + 0.31}] [expr {$y + 0.26}]
-}
+kusl::crossbars $cross $straps
 
 # Ports: supply rails across the cell, signals on their bars beside the straps
 kusl::pin VSS metal2 -0.2 -1.0 $right -0.5

@@ -13,9 +13,9 @@ set strapx [dict create]
 
 set levels [dict create low 0.0 nmos_y $nmos_y gates 7.2 high 10.0 pmos_y $pmos_y tops 17.8 rail $rail_y]
 proc group {x0 bands nmos pmos straps} {
-    lassign [kusl::group $::cell $x0 $::levels $bands $nmos $pmos $straps $::top] end found
+    lassign [kusl::group $::cell $x0 $::levels $bands $nmos $pmos $straps $::top] next found
     dict for {net x} $found { dict lappend ::strapx $net $x }
-    return $end
+    return $next
 }
 
 # Clock buffers: CLKB, CLKD, then RST and EN_B from CLKD; EN_B is NAND(CLKD, RUN), two series
@@ -142,11 +142,7 @@ stack [expr {$dx + 1.42}] 17.66 5
 set right [expr {$dx + 4.7}]
 
 # Cross-group bars between the straps they join, and supply rails
-dict for {net y} $top {
-    set xs [lsort -real [dict get $strapx $net]]
-    kusl::rect metal2 [expr {[lindex $xs 0] - 0.05}] $y [expr {[lindex $xs end] + 0.31}] [expr {$y + 0.26}]
-    dict set pins $net [list [lindex $xs 0] $y]
-}
+set pins [dict merge $pins [kusl::crossbars $top $strapx]]
 kusl::pin VSS metal2 0 -1.0 $right -0.5
 kusl::pin VDDG metal2 0 $rail_y $right [expr {$rail_y + 0.5}]
 dict for {net place} $pins {
