@@ -200,3 +200,12 @@ and REF. 5.6 mV sigma over 30 samples at tt, read_delay at ss_cold 3.67 ns as be
 **Decision bench: a valid level read as missing.** With the source off after the decision, the losing
 StrongARM output ends at -28 uV, below the bench's "not found" sentinel of -1 V and its check for 0 V
 or more. Fix: the sentinels are -100 V and the check is above -1 V.
+
+**Frontend bench: a loop gain read with the source off.** With RUN gating the source, the bench's
+balance points (DC, CLK held high) can settle with the StrongARM decided and the source off; the
+clean design settled with the StrongARM balanced and 37-40 uA at all five corners, but under the
+planted faults ref_detour and model_load_ratio the ff_hot point carried no current (clean-clone CI
+run of 3bf469c, 2026-12-23). A bench error at such a point made those faults count as not caught,
+and was taken back. Fix: the bench prints the source current at both balance points as
+read_state_ua, held to at least 20 uA by row loop_gain_read_state (39.1-39.3 uA at tt, signoff sim
+frontend, 2026-12-23). Still open: a balance point that cannot settle decided.
