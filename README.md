@@ -56,13 +56,14 @@ with their reasons, in `signoff/pending`. `python3 doc/results.py VALUES.csv` wr
 | scan_hold_slack | ≥ 0 | ns | 0.0892 |  |  |  |  | routed, OpenROAD | met |
 | read_address_tables | ≥ 64 | bits | 64 |  |  |  |  | extracted | met |
 | converter_loop_gain | ≤ 0.9 |  | 0.7334 | 0.8171 | 0.6916 | 0.724 | 0.7944 | extracted | met |
+| loop_gain_read_state | ≥ 20 | uA | 39.15 | 37.28 | 39.91 | 38.67 | 37.82 | extracted | met |
 | latch_small_inputs | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | latch_small_inputs_mismatch | ≤ 0 |  | 0 |  |  |  |  | extracted | met |
 | decision_offset_sigma | ≤ 7.2 | mV | 5.589 (30 samples) |  |  |  |  | extracted | met |
 | latch_offset_sigma_cm025 | ≤ 10 | mV | 5.36 |  |  |  |  | extracted | met (stretch) |
 | reference_balance | ≥ -5 and ≤ 5 | fF | -3.063 | -4.11 | -2.798 | -4.08 | -3.466 | extracted | met |
 
-Figures: the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit a1d1385), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. "none" means that no first edge on the wake bench's grid gave a first read within every read's limits at that corner. core_margin (signoff/kusl_core.toml): met at the five corners in the same run.
+Figures: the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 9b8e227, 29 min 45 s), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. "none" means that no first edge on the wake bench's grid gave a first read within every read's limits at that corner. core_margin (signoff/kusl_core.toml): met at the five corners in the same run.
 
 ## Use
 
