@@ -7,7 +7,7 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/kusl_core.gds
 CONFIG := signoff/kusl.toml
 CORNER ?= tt
 
-.PHONY: all netlist layout picture crossings curves model-plots sim-% signoff test unit clean
+.PHONY: all netlist layout wirecap picture crossings curves model-plots sim-% signoff test unit clean
 
 all: netlist layout
 
@@ -34,6 +34,11 @@ build/layout/%.gds: layout/%.tcl layout/kusl_layout.tcl
 	python3 layout/extblock.py $@
 
 build/layout/kusl_core.gds: $(CELLS:%=build/layout/%.gds)
+
+# Wire capacitance of the read path's fast nets on the extracted core, against the floorplan's budgets
+wirecap: layout
+	signoff extract signoff/kusl_core.toml kusl_core
+	python3 layout/wirecap.py build/extracted/kusl_core.spice
 
 # Picture of the drawn core for the README
 picture: build/layout/kusl_core.gds
