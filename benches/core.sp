@@ -24,7 +24,7 @@ rscrap scr_ap 0 {rsrc}
 rscrp scr_p 0 {rsrc}
 
 xcore vdd 0 sleep ibias clk a3 a2 a1 a0 scr_ap scr_p rd vddg
-+ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire
++ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire_b
 + bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 sl rt rb kusl_core
 
 * junctions
@@ -56,14 +56,14 @@ xreg q clk rd vddg vddg 0 sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
-save v(clk) v(fire) v(dec) v(ref) v(rd) v(vddg)
+save v(clk) v(fire_b) v(dec) v(ref) v(rd) v(vddg)
 tran 10p 90n uic
 meas tran vtop max v(vddg) from=15n to=20n
 let half = vtop/2
 let tclk = 10n
 let tlead = 20n
 
-* margin at FIRE's 50% rise, and RD at the end of each read
+* margin at FIRE_B's 50% fall, where the StrongARM fires, and RD at the end of each read
 let margin = 1
 let worst_ap = 1
 let worst_p = 1
@@ -71,9 +71,9 @@ let right = 0
 foreach n 1 2 3 4 5 6
   let edge = tlead + $n*tclk
   let tfire = -1
-  meas tran tfire when v(fire)=$&half rise=1 td=$&edge
+  meas tran tfire when v(fire_b)=$&half fall=1 td=$&edge
   if (tfire le edge) | (tfire ge edge + tclk/2)
-    echo "error: no FIRE in read $n"
+    echo "error: no FIRE_B fall in read $n"
     quit 1
   end
   meas tran vdec find v(dec) at=$&tfire

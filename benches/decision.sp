@@ -26,7 +26,7 @@ rscrap scr_ap 0 {rsrc}
 rscrp scr_p 0 {rsrc}
 
 xcore vdd 0 sleep ibias clk a3 a2 a1 a0 scr_ap scr_p rd vddg
-+ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire
++ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire_b
 + bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 sl rt rb kusl_core
 
 * junctions: the read cell, the others in the readall bench's checkerboard
@@ -59,7 +59,7 @@ xreg q clk rd vddg vddg 0 sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(fire) v(dec) v(ref) v(xcore.outp) v(xcore.outn)
+save v(vdd) v(clk) v(fire_b) v(dec) v(ref) v(xcore.outp) v(xcore.outn)
 
 * Search values live in the const plot, so every new transient sees them;
 * each read's results reach it as shell variables.
@@ -72,7 +72,7 @@ let hi = 2500
 
 * one read at the cell resistance rref + delta, 10 ns after release: two slope points,
 * the two ends of the range, then nine halvings (about 10 Ohm, 0.5 mV)
-* DEC - REF at FIRE's 50% rise, OUTP - OUTN just before CLK falls
+* DEC - REF at FIRE_B's 50% fall, OUTP - OUTN just before CLK falls
 let step = 0
 while (step lt 13) & (found eq 1)
   setplot const
@@ -100,7 +100,7 @@ while (step lt 13) & (found eq 1)
   let tclock = -1
   let tfire = -1
   meas tran tclock when v(clk)=$&half rise=1
-  meas tran tfire when v(fire)=$&half rise=1 td=$&tclock
+  meas tran tfire when v(fire_b)=$&half fall=1 td=$&tclock
   * a measure that finds nothing keeps these sentinels, far below any node voltage
   let vdec = -100
   let vref = -100
@@ -123,7 +123,7 @@ while (step lt 13) & (found eq 1)
   let dend = $dendv
   if ok eq 0
     let found = 0
-    echo "error: a read lacks its CLK edge, FIRE or a level"
+    echo "error: a read lacks its CLK edge, FIRE_B's fall or a level"
   end
   if step eq 0
     let below = split

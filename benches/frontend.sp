@@ -33,7 +33,7 @@ rscrp scrp_drive scr_p {rsrc}
 
 * the drawn core, its StrongARM loading DEC and REF
 xcore vdd 0 sleep ibias clk a3 a2 a1 a0 scr_ap scr_p rd vddg
-+ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire
++ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire_b
 + bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 sl rt rb kusl_core
 xreg q clk rd vddg vddg 0 sg13g2_dfrbpq_1
 
@@ -89,7 +89,7 @@ foreach name ap7k_normal_mv ap7k_screen_mv ap10k_normal_mv ap10k_screen_mv p5k_n
   tran 5p 4n
   meas tran vtop max v(vddg) from=0 to=0.9n
   let half = vtop/2
-  meas tran tfire when v(fire)=$&half rise=1
+  meas tran tfire when v(fire_b)=$&half fall=1
   meas tran vdec find v(dec) at=$&tfire
   meas tran vref find v(ref) at=$&tfire
   meas tran vdd_g find v(vddg) at=$&tfire
@@ -135,7 +135,7 @@ reset
 tran 5p 14n
 meas tran vtop max v(vddg) from=0 to=0.9n
 let half = vtop/2
-meas tran tfire2 when v(fire)=$&half rise=2
+meas tran tfire2 when v(fire_b)=$&half fall=2
 meas tran vdec2 find v(dec) at=$&tfire2
 meas tran vref2 find v(ref) at=$&tfire2
 let second = 1000*(vref2 - vdec2)

@@ -77,7 +77,7 @@ class Read:
     decided: int = None      # the StrongARM's decision in this cycle, or None
     value: int = None        # RD at the end of the cycle
     crossing: float = None   # RD's 50% crossing toward the expected level, when it moved
-    fire: float = None       # FIRE's 50% rise
+    fire: float = None       # FIRE_B's 50% fall, where the StrongARM fires
     margin: float = None     # volts, positive for the right sign
     ok: bool = False
 
@@ -96,7 +96,7 @@ def reads(data, table, vdd, tclk, least=2):
     time = data["time"]
     half = vdd / 2
     clock, rd = column(data, "clk"), column(data, "rd")
-    dec, ref, fire = column(data, "xtile.dec", "dec"), column(data, "xtile.ref", "ref"), column(data, "xtile.fire", "fire")
+    dec, ref, fire = column(data, "xtile.dec", "dec"), column(data, "xtile.ref", "ref"), column(data, "xtile.fire_b", "fire_b")
     outp, outn = column(data, "xtile.xcore.outp", "outp"), column(data, "xtile.xcore.outn", "outn")
     address_lines = [column(data, f"a{k}") for k in range(4)]
     edges = crossings(time, clock, half, +1)
@@ -115,9 +115,9 @@ def reads(data, table, vdd, tclk, least=2):
         split = value_at(time, outp, late) - value_at(time, outn, late)
         read.decided = 1 if split > half else 0 if split < -half else None
         read.value = int(value_at(time, rd, end - 0.01 * tclk) > half)
-        rises = crossings(time, fire, half, +1, edge, edge + tclk / 2)
-        if rises:
-            read.fire = rises[0]
+        falls = crossings(time, fire, half, -1, edge, edge + tclk / 2)
+        if falls:
+            read.fire = falls[0]
             difference = value_at(time, dec, read.fire) - value_at(time, ref, read.fire)
             read.margin = difference if read.expected else -difference
         moved = crossings(time, rd, half, +1 if read.expected else -1, edge, end)
@@ -160,14 +160,16 @@ def _table_files(folder, stem):
     return sorted(tables)
 
 
-def readall(folder, vdd, tclk, tables=(0x6996, 0x9669), stem="readall", must_move=True):
-    """bits_ok, delay_ns, margin_mv over the tables read in full, every read checked."""
+def readall(folder, vdd, tclk, tables=(0x6996, 0x9669), stem="readall", must_move=True, stages_of=None):
+    """bits_ok, delay_ns, margin_mv over the tables read in full, every read checked; with stages_of, the
+    figures it gives from the (read, waveforms) pairs too."""
     files = dict(_table_files(folder, stem))
     if sorted(files) != sorted(tables):
         raise BenchError(f"expected the tables {sorted(tables)}, found {sorted(files)}")
     every = []
     for table in tables:
-        found = counted(reads(load(files[table]), table, vdd, tclk))
+        data = load(files[table])
+        found = counted(reads(data, table, vdd, tclk))
         if must_move:
             for before, read in zip([None] + found, found):
                 if before is not None and before.expected == read.expected:
@@ -175,14 +177,60 @@ def readall(folder, vdd, tclk, tables=(0x6996, 0x9669), stem="readall", must_mov
         addresses = sorted(read.address for read in found)
         if addresses != list(range(16)):
             raise BenchError(f"table {table}: the reads covered addresses {addresses}, not each of 0..15 once")
-        every += found
-    delays = [read.delay for read in every if read.delay is not None]
-    margins = [read.margin for read in every]
-    return {
-        "bits_ok": sum(read.ok for read in every),
+        every += [(read, data) for read in found]
+    reads_made = [read for read, _ in every]
+    delays = [read.delay for read in reads_made if read.delay is not None]
+    margins = [read.margin for read in reads_made]
+    figures = {
+        "bits_ok": sum(read.ok for read in reads_made),
         "delay_ns": max(delays) * 1e9 if delays else math.nan,
         "margin_mv": min(margins) * 1e3 if None not in margins else math.nan,
     }
+    if stages_of is not None:
+        figures |= stages_of(every, vdd, tclk)
+    return figures
+
+
+# Nodes of the read path inside the tile, as the extracted core names them, then the schematic
+STAGE_NODES = {
+    "en_b": ("xtile.xcore.en_b",),
+    "setb": ("xtile.xcore.xsr_setb", "xtile.xcore.xsr.setb"),
+    "rstb": ("xtile.xcore.xsr_rstb", "xtile.xcore.xsr.rstb"),
+}
+
+
+def stages(every, vdd, tclk):
+    """Each stage's time after the edge for the slowest read (EN_B falls, FIRE_B falls, the winning StrongARM
+    output at VDD/2, SETB for a 1 or RSTB for a 0 falls, RD at 50%), and the least P margin at FIRE_B."""
+    timed = [(read, data) for read, data in every if read.delay is not None]
+    if not timed:
+        raise BenchError("no read moved RD, so no stage can be timed")
+    read, data = max(timed, key=lambda pair: pair[0].delay)
+    if read.fire is None or read.decided is None:
+        raise BenchError(f"the slowest read, {read.index}, has no FIRE_B fall or no decision")
+    time = data["time"]
+    half = vdd / 2
+    stop = read.edge + tclk / 2
+
+    def first(wave, direction, start, what):
+        found = crossings(time, wave, half, direction, start, stop)
+        if not found:
+            raise BenchError(f"read {read.index}: {what} does not cross VDD/2 in the evaluation")
+        return found[0]
+
+    winner = column(data, "xtile.xcore.outp", "outp") if read.decided else column(data, "xtile.xcore.outn", "outn")
+    side = "setb" if read.decided else "rstb"
+    moments = {
+        "enb": first(column(data, *STAGE_NODES["en_b"]), -1, read.edge, "EN_B"),
+        "fire_b": read.fire,
+        "sa": first(winner, +1, read.fire, "the winning StrongARM output"),
+        "setb_rstb": first(column(data, *STAGE_NODES[side]), -1, read.fire, side.upper()),
+        "rd": read.crossing,
+    }
+    figures = {f"stage_{name}_ns": (moment - read.edge) * 1e9 for name, moment in moments.items()}
+    p_margins = [read.margin for read, _ in every if read.expected == 0]
+    figures["p_margin_fire_b_mv"] = min(p_margins) * 1e3 if p_margins and None not in p_margins else math.nan
+    return figures
 
 
 # Screen cases by address, as the screen bench sets the cells: (name, kind of screen)
@@ -250,7 +298,7 @@ def wake(folder, vdd, tclk, step=0.5e-9, need=3):
 
 def _wake_read(path, vdd, tclk, kind, limit=2.5e-9, least_margin=0.050):
     """(right, SLEEP 50% fall to RD 50%) of the first read after wake. The first read must give what every read
-    gives: the StrongARM's right decision, |DEC - REF| of least_margin at FIRE, and RD right within limit of its
+    gives: the StrongARM's right decision, |DEC - REF| of least_margin at FIRE_B's fall, and RD right within limit of its
     edge (an AP read sets RD; a P read leaves the cleared RD low)."""
     data = load(path)
     time = data["time"]
@@ -291,7 +339,7 @@ def energy(folder, vdd, tclk, stem="readall"):
 
 
 BENCHES = {
-    "readall": readall,
+    "readall": lambda folder, vdd, tclk: readall(folder, vdd, tclk, stages_of=stages),
     "addrmap": lambda folder, vdd, tclk: readall(folder, vdd, tclk, (0xAAAA, 0xCCCC, 0xF0F0, 0xFF00), "addrmap", False),
     "screen": screen,
     "wake": wake,

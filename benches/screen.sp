@@ -29,6 +29,6 @@ rscrp scr_p_drive scr_p {rsrc}
 set wr_singlescale
 set wr_vecnames
 tran 10p 110n uic
-wrdata screen.dat v(vdd) i(vsup) v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire) v(xtile.xcore.outp) v(xtile.xcore.outn)
+wrdata screen.dat v(vdd) i(vsup) v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire_b) v(xtile.xcore.outp) v(xtile.xcore.outn)
 .endc
 .end

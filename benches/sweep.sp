@@ -1,6 +1,6 @@
-KUSL sweep: DEC - REF at FIRE against the read cell's resistance, on the drawn core
-* Cell 0 is read twice after release; the second read, a steady one, gives V(DEC) - V(REF) at FIRE's
-* 50% rise for each resistance in the list. The other cells and the reference are nominal.
+KUSL sweep: DEC - REF at FIRE_B's fall against the read cell's resistance, on the drawn core
+* Cell 0 is read twice after release; the second read, a steady one, gives V(DEC) - V(REF) at FIRE_B's
+* 50% fall for each resistance in the list. The other cells and the reference are nominal.
 
 .include ../spice/kusl_core.spice
 .param tsleep=2n tlead=12n tedge=100p rsrc=200 rap=10k rp=4k rother=7k rcell=10k
@@ -22,7 +22,7 @@ rscrap scr_ap 0 {rsrc}
 rscrp scr_p 0 {rsrc}
 
 xcore vdd 0 sleep ibias clk a3 a2 a1 a0 scr_ap scr_p rd vddg
-+ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire
++ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire_b
 + bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 sl rt rb kusl_core
 
 * junctions: the read cell, the others at 7 kOhm, the reference as two (4 || 10 kOhm) pairs
@@ -54,7 +54,7 @@ xreg q clk rd vddg vddg 0 sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
-save v(clk) v(fire) v(dec) v(ref) v(vddg)
+save v(clk) v(fire_b) v(dec) v(ref) v(vddg)
 foreach ohms 4000 4470 5000 5510 5710 5910 7000 8400 10000
   alterparam rcell = $ohms
   reset
@@ -63,9 +63,9 @@ foreach ohms 4000 4470 5000 5510 5710 5910 7000 8400 10000
   let half = vtop/2
   let edge = 21.5n
   let tfire = -1
-  meas tran tfire when v(fire)=$&half rise=1 td=$&edge
+  meas tran tfire when v(fire_b)=$&half fall=1 td=$&edge
   if (tfire le edge) | (tfire ge edge + 5n)
-    echo "error: no FIRE in the second read at $ohms Ohm"
+    echo "error: no FIRE_B fall in the second read at $ohms Ohm"
     quit 1
   end
   meas tran vdec find v(dec) at=$&tfire

@@ -28,4 +28,4 @@ xtile vdd 0 sleep ibias clk a3 a2 a1 a0 scr_ap scr_p rd q kusl_tile bits={bits}
 xload qb q vdd 0 sg13g2_inv_1
 
 .save v(vdd) i(vsup) v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(q)
-.save v(xtile.dec) v(xtile.ref) v(xtile.fire) v(xtile.xcore.outp) v(xtile.xcore.outn) v(xtile.vddg)
+.save v(xtile.dec) v(xtile.ref) v(xtile.fire_b) v(xtile.xcore.outp) v(xtile.xcore.outn) v(xtile.vddg)

@@ -29,13 +29,13 @@ while picoseconds <= 13000
   alterparam bits = 1
   reset
   tran 20p $&stop uic
-  wrdata wake_ap_{$tag}.dat v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire) v(xtile.xcore.outp) v(xtile.xcore.outn)
+  wrdata wake_ap_{$tag}.dat v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire_b) v(xtile.xcore.outp) v(xtile.xcore.outn)
 
   * parallel cell: the latch must reset with REF above DEC
   alterparam bits = 0
   reset
   tran 20p $&stop uic
-  wrdata wake_p_{$tag}.dat v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire) v(xtile.xcore.outp) v(xtile.xcore.outn)
+  wrdata wake_p_{$tag}.dat v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire_b) v(xtile.xcore.outp) v(xtile.xcore.outn)
 
   let picoseconds = picoseconds + 500
 end

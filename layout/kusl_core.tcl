@@ -128,6 +128,7 @@ cut via3 46.9 3.83
 m3 46.9 3.83 48.63
 m3h 48.63 46.9 46.4
 drop 46.4 48.63
+kusl::pin FIRE_B metal3 46.75 20.0 47.05 20.6 output
 
 # StrongARM outputs and the power-up clear into the SR latch, both outputs down, across and up
 # over nearly equal lengths
@@ -222,8 +223,6 @@ kusl::pin VSS metal3 8.6 2.0 9.4 2.6
 kusl::pin VDDG metal3 9.8 26.0 10.6 26.6
 drop 1.5 23.43
 kusl::pin CLK metal3 1.3 23.23 1.7 23.63 input
-drop 30.0 23.93
-kusl::pin FIRE metal3 29.8 23.73 30.2 24.13 output
 drop 0.47 39.57
 kusl::pin IBIAS metal3 0.27 39.37 0.67 39.77
 cut via2 5.0 50.55 0.6 0.4

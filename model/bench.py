@@ -228,9 +228,9 @@ def figures(results, context, drifts):
     found["undecided_reads"] = sum(result["undecided"] for result in [nominal] + samples)
 
     # Estimate the latch noise
-    wave = spice.waveform(nominal["wave"], ("time", "v(fire)", "v(xcore.outp)", "v(xcore.outn)"))
+    wave = spice.waveform(nominal["wave"], ("time", "v(fire_b)", "v(xcore.outp)", "v(xcore.outn)"))
     spectrum = results["noise"]
-    integration = noise.integration_time(wave["time"], wave["v(fire)"], wave["v(xcore.outp)"], wave["v(xcore.outn)"],
+    integration = noise.integration_time(wave["time"], wave["v(fire_b)"], wave["v(xcore.outp)"], wave["v(xcore.outn)"],
                                          noise.SETTLED * spectrum["level"], context.vdd)
     bandwidth = 1 / (2 * integration)
     noise_sigma = noise.integrated(spectrum["frequency"], spectrum["density"], noise.LOW_FREQUENCY, bandwidth)

@@ -18,7 +18,7 @@ def integrated(frequency, density, low, high):
 
         sigma_n^2 = integral of S_in(f)^2 df from f_low to f_n,   f_n = 1 / (2 T_int),
 
-    the noise bandwidth of an integration over T_int, the time from FIRE to the outputs' common mode
+    the noise bandwidth of an integration over T_int, the time from FIRE_B's fall to the outputs' common mode
     reaching 90 % of that balanced level in the balanced read (the cell on the flip point): the outputs
     then sit on their plateau and regeneration, not integration, moves them on. f_low = 1 kHz (a
     millisecond of reads): slower flicker noise acts as a drift of the offset, which the model does
@@ -45,10 +45,10 @@ def integrated(frequency, density, low, high):
     return float(np.sqrt(trapezoid(values ** 2, points)))
 
 
-def integration_time(time, fire, outp, outn, level, vdd):
-    """T_int: from FIRE's rise through vdd/2 to the outputs' mean first reaching `level` after it (s)."""
+def integration_time(time, fire_b, outp, outn, level, vdd):
+    """T_int: from FIRE_B's fall through vdd/2 to the outputs' mean first reaching `level` after it (s)."""
     time = np.asarray(time, dtype=float)
-    fire_at = crossing(time, np.asarray(fire, dtype=float), vdd / 2, 0.0)
+    fire_at = crossing(time, vdd - np.asarray(fire_b, dtype=float), vdd / 2, 0.0)
     middle = (np.asarray(outp, dtype=float) + np.asarray(outn, dtype=float)) / 2
     return crossing(time, middle, level, fire_at) - fire_at
 

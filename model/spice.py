@@ -92,7 +92,7 @@ rscrap scrap_drive scr_ap {rsrc}
 rscrp scrp_drive scr_p {rsrc}
 
 xcore vdd 0 sleep ibias clk a3 a2 a1 a0 scr_ap scr_p rd vddg
-+ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire
++ dec ref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 fire_b
 + bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 sl rt rb kusl_core
 
 * junctions as bench resistors
@@ -145,7 +145,7 @@ def measure_block(tag):
   let voutp = -100
   let voutn = -100
   meas tran tclock when v(clk)=$&half rise=1
-  meas tran tfire when v(fire)=$&half rise=1 td=$&tclock
+  meas tran tfire when v(fire_b)=$&half fall=1 td=$&tclock
   meas tran vdec find v(dec) at=$&tfire
   meas tran vref find v(ref) at=$&tfire
   let tdecide = tfire + {DECIDE:.6g}
@@ -157,7 +157,7 @@ def measure_block(tag):
 
 def reads_control(resistances):
     """Control section reading the cell at each resistance in turn."""
-    lines = [".control", "set num_threads=1", "save v(vdd) v(clk) v(fire) v(dec) v(ref) v(xcore.outp) v(xcore.outn)"]
+    lines = [".control", "set num_threads=1", "save v(vdd) v(clk) v(fire_b) v(dec) v(ref) v(xcore.outp) v(xcore.outn)"]
     for resistance in resistances:
         lines += ["setplot const", f"let rnow = {resistance:.6g}", "alterparam rcell = $&rnow", "reset",
                   f"tran {STEP:.6g} {STOP:.6g}", measure_block("read").rstrip("\n")]
@@ -176,12 +176,12 @@ def bisect_control(low, high, steps, wave=None):
     if wave is not None:
         final = ("setplot const\nlet rnow = (low + high)/2\nalterparam rcell = $&rnow\nreset\n"
                  f"tran {STEP:.6g} {STOP:.6g}\n" + measure_block("final")
-                 + f"wrdata {wave} v(clk) v(fire) v(dec) v(ref) v(xcore.outp) v(xcore.outn)\n")
+                 + f"wrdata {wave} v(clk) v(fire_b) v(dec) v(ref) v(xcore.outp) v(xcore.outn)\n")
     return f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk) v(fire) v(dec) v(ref) v(xcore.outp) v(xcore.outn)
+save v(vdd) v(clk) v(fire_b) v(dec) v(ref) v(xcore.outp) v(xcore.outn)
 
 * Search values live in the const plot, so every new transient sees them.
 setplot const

@@ -1,10 +1,10 @@
 * KUSL core
 * The eight leaf cells, joined as drawn: the read path without its MTJs.
-* DEC, REF, the select lines and FIRE are brought out so that the tile can load them
-* with their estimated wires; BL0..BL15, SL, RT and RB reach the junctions.
+* DEC, REF, the select lines and FIRE_B, on whose fall the StrongARM fires, are brought out for
+* the benches; BL0..BL15, SL, RT and RB reach the junctions.
 
 .subckt kusl_core VDD VSS SLEEP IBIAS CLK A3 A2 A1 A0 SCR_AP SCR_P RD VDDG
-+ DEC REF SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 FIRE
++ DEC REF SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 FIRE_B
 + BL15 BL14 BL13 BL12 BL11 BL10 BL9 BL8 BL7 BL6 BL5 BL4 BL3 BL2 BL1 BL0 SL RT RB
 
 * power gate, bias and clocked current source

@@ -13,7 +13,7 @@
 + refdt1=0 refdt2=0 refdt3=0 refdt4=0 refdr1=0 refdr2=0 refdr3=0 refdr4=0
 
 xcore VDD VSS SLEEP IBIAS CLK A3 A2 A1 A0 SCR_AP SCR_P RD VDDG
-+ DEC REF SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 FIRE
++ DEC REF SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 FIRE_B
 + BL15 BL14 BL13 BL12 BL11 BL10 BL9 BL8 BL7 BL6 BL5 BL4 BL3 BL2 BL1 BL0 SL RT RB kusl_core
 
 * cell junctions, bit i of the table

@@ -31,11 +31,11 @@ def flip(target, reference=REFERENCE):
 
 def wave_file(path):
     time = np.linspace(0, 5e-9, 2501)
-    fire = np.where(time < 2.4e-9, 0.0, 1.2)
+    fire_b = np.where(time < 2.4e-9, 1.2, 0.0)
     middle = np.clip((time - 2.4e-9) / 0.5e-9, 0, 1) * 0.56
     with open(path, "w") as stream:
-        stream.write(" time v(fire) v(xcore.outp) v(xcore.outn)\n")
-        for row in zip(time, fire, middle, middle):
+        stream.write(" time v(fire_b) v(xcore.outp) v(xcore.outn)\n")
+        for row in zip(time, fire_b, middle, middle):
             stream.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
 
 

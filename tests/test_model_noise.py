@@ -46,18 +46,18 @@ def test_unusable_spectra(frequency, density, low, high):
 
 
 def test_integration_time_of_ramps():
-    print("FIRE rises at 1 ns, the outputs' mean ramps 0 to 0.6 V over 1-1.6 ns: 0.3 V is reached 0.3 ns after FIRE")
+    print("FIRE_B falls at 1 ns, the outputs' mean ramps 0 to 0.6 V over 1-1.6 ns: 0.3 V is reached 0.3 ns after it")
     time = np.linspace(0, 3e-9, 3001)
-    fire = np.where(time < 1e-9, 0.0, 1.2)
+    fire_b = np.where(time < 1e-9, 1.2, 0.0)
     middle = np.clip((time - 1e-9) / 0.6e-9, 0, 1) * 0.6
-    assert noise.integration_time(time, fire, middle + 0.01, middle - 0.01, 0.3, 1.2) == pytest.approx(0.3e-9, abs=2e-12)
+    assert noise.integration_time(time, fire_b, middle + 0.01, middle - 0.01, 0.3, 1.2) == pytest.approx(0.3e-9, abs=2e-12)
 
 
 def test_integration_time_without_its_edges():
-    print("FIRE that falls instead of rising, and outputs that never reach the level")
+    print("FIRE_B that rises instead of falling, and outputs that never reach the level")
     time = np.linspace(0, 3e-9, 3001)
     middle = np.clip((time - 1e-9) / 0.6e-9, 0, 1) * 0.6
     with pytest.raises(ValueError):
-        noise.integration_time(time, np.where(time < 1e-9, 1.2, 0.0), middle, middle, 0.3, 1.2)
+        noise.integration_time(time, np.where(time < 1e-9, 0.0, 1.2), middle, middle, 0.3, 1.2)
     with pytest.raises(ValueError):
-        noise.integration_time(time, np.where(time < 1e-9, 0.0, 1.2), middle, middle, 0.7, 1.2)
+        noise.integration_time(time, np.where(time < 1e-9, 1.2, 0.0), middle, middle, 0.7, 1.2)

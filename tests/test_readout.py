@@ -27,15 +27,19 @@ def ramp(time, start, before, after, width=50e-12):
     return before + (after - before) * np.clip((time - start) / width, 0, 1)
 
 
-def synthetic(table, addresses, delays=None, margins=None, wrong=(), silent=(), fire_at=1.1e-9, rd_start=0):
-    """Waveforms of one run: read n at LEAD + n TCLK, RD moving delay[n] after the edge, DEC-REF at FIRE set by
-    margin[n] in the right direction; reads in `wrong` decide the wrong way, reads in `silent` never fire."""
+def synthetic(table, addresses, delays=None, margins=None, wrong=(), silent=(), fire_at=1.1e-9, rd_start=0,
+              enb_at=0.2e-9, sa_after=0.2e-9, latch_after=0.3e-9):
+    """Waveforms of one run: read n at LEAD + n TCLK, RD moving delay[n] after the edge, DEC-REF at FIRE_B's fall
+    set by margin[n] in the right direction; reads in `wrong` decide the wrong way, reads in `silent` never fire.
+    EN_B falls enb_at after the edge, the winning output crosses VDD/2 sa_after FIRE_B's fall, and SETB (a 1) or
+    RSTB (a 0) falls through VDD/2 latch_after it."""
     count = len(addresses)
     delays = delays or [1.5e-9] * count
     margins = margins or [0.08] * count
     end = LEAD + count * TCLK
     time = np.arange(0, end + STEP / 2, STEP)
-    clk, rd, fire = np.zeros_like(time), np.full_like(time, rd_start * VDD), np.zeros_like(time)
+    clk, rd, fire_b = np.zeros_like(time), np.full_like(time, rd_start * VDD), np.full_like(time, VDD)
+    en_b, setb, rstb = np.full_like(time, VDD), np.full_like(time, VDD), np.full_like(time, VDD)
     dec, ref = np.full_like(time, 0.25), np.full_like(time, 0.25)
     outp, outn = np.zeros_like(time), np.zeros_like(time)
     lines = [np.zeros_like(time) for _ in range(4)]
@@ -47,25 +51,28 @@ def synthetic(table, addresses, delays=None, margins=None, wrong=(), silent=(), 
             lines[k][cycle] = VDD * ((address >> k) & 1)
         high = (time >= edge) & (time < edge + TCLK / 2)
         clk[high] = VDD
+        en_b[(time >= edge + enb_at) & (time < edge + TCLK / 2)] = 0
         decided = ((table >> address) & 1) ^ (n in wrong)
         if n in silent:
             continue
         firing = edge + fire_at
         fired = (time >= firing) & (time < edge + TCLK / 2)
-        fire[fired] = VDD
+        fire_b[fired] = 0
+        (setb if decided else rstb)[(time >= firing + latch_after) & (time < edge + TCLK / 2)] = 0
         sign = 1 if decided else -1
         settle = (time >= edge) & (time < edge + TCLK / 2)
         dec[settle] = 0.25 + sign * margins[n] / 2
         ref[settle] = 0.25 - sign * margins[n] / 2
-        (outp if decided else outn)[fired] = VDD
+        (outp if decided else outn)[(time >= firing + sa_after) & (time < edge + TCLK / 2)] = VDD
         if decided != level:
             crossing = edge + delays[n]
             after = time >= crossing - 25e-12
             rd[after] = ramp(time[after], crossing - 25e-12, level * VDD, decided * VDD)
             level = decided
-    return {"time": time, "v(clk)": clk, "v(rd)": rd, "v(xtile.fire)": fire, "v(xtile.dec)": dec, "v(xtile.ref)": ref,
+    return {"time": time, "v(clk)": clk, "v(rd)": rd, "v(xtile.fire_b)": fire_b, "v(xtile.dec)": dec, "v(xtile.ref)": ref,
             "v(xtile.xcore.outp)": outp, "v(xtile.xcore.outn)": outn, "v(sleep)": np.zeros_like(time),
-            "v(scr_ap)": np.zeros_like(time), "v(scr_p)": np.zeros_like(time),
+            "v(scr_ap)": np.zeros_like(time), "v(scr_p)": np.zeros_like(time), "v(xtile.xcore.en_b)": en_b,
+            "v(xtile.xcore.xsr_setb)": setb, "v(xtile.xcore.xsr_rstb)": rstb,
             **{f"v(a{k})": lines[k] for k in range(4)}}
 
 
@@ -104,6 +111,52 @@ def test_readall_takes_the_worst_delay_and_margin_in_either_order(tmp_path, orde
     figures = readout.readall(str(tmp_path), VDD, TCLK)
     assert figures["delay_ns"] == pytest.approx(1.8, abs=0.02)
     assert figures["margin_mv"] == pytest.approx(60, abs=0.5)
+
+
+def test_stages_of_the_slowest_read(tmp_path):
+    print("read 10 (a 1) is the slowest at 1.8 ns; every stage is timed on it, and P margins of 70 and 55 mV")
+    delays = [1.0e-9] * 17
+    delays[10] = 1.8e-9
+    margins = [0.1] * 17
+    margins[3] = 0.055
+    table = 0x6996
+    first = [(table >> address) & 1 for address in sequence()]
+    assert first[10] == 1 and first[3] == 0
+    write(tmp_path, "readall_27030.dat", synthetic(table, sequence(), delays, margins))
+    write(tmp_path, "readall_38505.dat", synthetic(0x9669, sequence(), margins=[0.07] * 17))
+    figures = readout.BENCHES["readall"](str(tmp_path), VDD, TCLK)
+    assert figures["stage_enb_ns"] == pytest.approx(0.2, abs=0.011)
+    assert figures["stage_fire_b_ns"] == pytest.approx(1.1, abs=0.011)
+    assert figures["stage_sa_ns"] == pytest.approx(1.3, abs=0.011)
+    assert figures["stage_setb_rstb_ns"] == pytest.approx(1.4, abs=0.011)
+    assert figures["stage_rd_ns"] == pytest.approx(1.8, abs=0.011)
+    assert figures["p_margin_fire_b_mv"] == pytest.approx(55, abs=0.5)
+
+
+@pytest.mark.parametrize("decided_zero", [False, True])
+def test_stages_follow_the_winning_side(tmp_path, decided_zero):
+    print("the slowest read is a 0 or a 1: RSTB or SETB is the latch's stage, and the other never falls")
+    table = 0x6996
+    first = [(table >> address) & 1 for address in sequence()]
+    slow = next(n for n in range(1, 17) if first[n] == (0 if decided_zero else 1))
+    delays = [1.0e-9] * 17
+    delays[slow] = 2.0e-9
+    write(tmp_path, "readall_27030.dat", synthetic(table, sequence(), delays, latch_after=0.45e-9))
+    write(tmp_path, "readall_38505.dat", synthetic(0x9669, sequence()))
+    figures = readout.BENCHES["readall"](str(tmp_path), VDD, TCLK)
+    assert figures["stage_setb_rstb_ns"] == pytest.approx(1.55, abs=0.011)
+    assert figures["stage_rd_ns"] == pytest.approx(2.0, abs=0.011)
+
+
+def test_stages_fail_without_the_stage_nodes(tmp_path):
+    for table in (0x6996, 0x9669):
+        data = synthetic(table, sequence())
+        del data["v(xtile.xcore.en_b)"]
+        write(tmp_path, f"readall_{table}.dat", data)
+    with pytest.raises(readout.BenchError, match="en_b"):
+        readout.BENCHES["readall"](str(tmp_path), VDD, TCLK)
+    figures = readout.readall(str(tmp_path), VDD, TCLK)
+    assert "stage_enb_ns" not in figures
 
 
 def test_a_wrong_decision_and_a_read_that_never_fires_are_not_counted(tmp_path):
