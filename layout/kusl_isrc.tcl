@@ -52,9 +52,10 @@ kusl::rect nsc 7.4 [expr {$head_y + 0.5}] 7.8 [expr {$head_y + 2.7}]
 kusl::rect metal1 7.4 16.35 7.8 [expr {$head_y + 2.7}]
 kusl::via 7.4 16.4 7.8
 
-# Straps joining a net's bars, Metal1 down the left side
+# Straps joining a net's bars, Metal1 down the left side; EN_B's beside its pin, so its bars stay short
+kusl::strap 19.0 {6.1 15.0}
 foreach {net x ys} {
-    EN_B -2.7 {6.1 15.0} EN -2.2 {0.5 9.3 14.5}
+    EN -2.2 {0.5 9.3 14.5}
     VBP -1.7 {1.0 8.8 14.0} MID -1.2 {5.6 7.8} VDDG -0.7 {7.3 15.9}
 } {
     kusl::strap $x $ys
