@@ -69,12 +69,12 @@ C {lab_pin.sym} 1580 515 0 1 {name=l30 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 1620 485 2 0 {name=l31 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1620 515 2 0 {name=l32 sig_type=std_logic lab=VDDG}
 T {2:1 to the NMOS} 1690 555 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 715 0 0 {name=MPSRC l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 715 0 0 {name=MPSRC l=1u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 745 2 0 {name=l33 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 140 715 0 1 {name=l34 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 180 685 2 0 {name=l35 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 180 715 2 0 {name=l36 sig_type=std_logic lab=VDDG}
-T {four bias-diode widths give 40 uA, so the drawn replica node (wire included) trips about 0.9 ns after the edge at tt} 250 755 0 0 0.18 0.18 {layer=4}
+T {3.5 bias-diode widths give 35 uA, so the drawn replica node trips as the P read reaches its margin at every corner} 250 755 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 715 0 0 {name=MPSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 745 2 0 {name=l37 sig_type=std_logic lab=SWX}
 C {lab_pin.sym} 620 715 0 1 {name=l38 sig_type=std_logic lab=RST}
@@ -90,7 +90,7 @@ T {resets the replica node with DEC and REF} 1210 755 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/rppd.sym} 1600 715 0 0 {name=RREP w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1 value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"}
 C {lab_pin.sym} 1600 685 0 0 {name=l45 sig_type=std_logic lab=REP}
 C {lab_pin.sym} 1600 745 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {about 41 kOhm, IR above the trip point at every corner; set with the drawn replica node (wire included)} 1690 755 0 0 0.18 0.18 {layer=4}
+T {about 41 kOhm, IR above the trip point at every corner; l is the layout's segment count times segment length} 1690 755 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 915 0 0 {name=MNCAP l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 885 2 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 915 0 1 {name=l48 sig_type=std_logic lab=REP}
