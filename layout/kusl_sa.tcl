@@ -5,141 +5,357 @@ set cell kusl_sa
 drc off
 load $cell -force
 
-set pm sg13_lv_pmos
-set nm sg13_lv_nmos
-set width 14.4
-set left -2.4
-set right [expr {$width + 2.7}]
-proc row {args} {
-    kusl::row $::cell {*}$args $::below $::above
-}
+# Mirror axis x = c, P side on the left
+set c 7.3
+set width [expr {2 * $c}]
+proc mx {x} { return [expr {2 * $::c - $x}] }
 
-# Bands, bottom up: NMOS columns, NMOS gates, cross-pair columns, cross-pair gates,
-# input-pair columns, input-pair gates (a VDDG bar keeps the moving TAIL bar off INP)
-set bands {}
-proc band {y nets} {
-    set found [kusl::band $y $nets]
-    lappend ::bands $found
-    return $found
-}
-
-# NMOS row: resets outside, the cross pair in four halves A B B A (A = MCNP, B = MCNN) between end dummies
-set y 2.9
-set below [band 0.0 {XP OUTP VSS OUTN XN}]
-set above [band 4.7 {FIRE_B VSS OUTP OUTN VDDG}]
-set x 0.3
-foreach {name type w l nf columns gates} {
-    XRXP nm 0.5 0.13 1 {XP VSS} {FIRE_B}
-    XRP nm 0.5 0.13 1 {OUTP VSS} {FIRE_B}
-    XDN1 nm 0.5 0.2 1 {VSS VSS} {VSS}
-    XCNA1 nm 0.5 0.2 2 {OUTP VSS OUTP} {OUTN OUTN}
-    XCNB1 nm 0.5 0.2 2 {OUTN VSS OUTN} {OUTP OUTP}
-    XCNB2 nm 0.5 0.2 2 {OUTN VSS OUTN} {OUTP OUTP}
-    XCNA2 nm 0.5 0.2 2 {OUTP VSS OUTP} {OUTN OUTN}
-    XDN2 nm 0.5 0.2 1 {VSS VSS} {VSS}
-    XRN nm 0.5 0.13 1 {VSS OUTN} {FIRE_B}
-    XRXN nm 0.5 0.13 1 {VSS XN} {FIRE_B}
-} {
-    row $name [set $type] $w $l $nf $x $y $columns $gates
-    set x [expr {$x + $nf * ($l + 0.38) + 0.3 + 0.4}]
-}
-kusl::rect psd -0.5 [expr {$y + 0.1}] 0.0 [expr {$y + 0.8}]
-kusl::rect psc -0.43 [expr {$y + 0.17}] -0.07 [expr {$y + 0.73}]
-kusl::rect metal1 -0.45 [expr {$y + 0.1}] -0.05 [expr {$y + 0.8}]
-
-# PMOS cross pair: four halves A B B A (A = MCPP, B = MCPN) between end dummies
-set y 10.3
-set below [band 7.5 {XP OUTP VDDG OUTN XN}]
-set above [band 12.7 {OUTN VDDG OUTP}]
-set x 1.89
-foreach {name w nf columns gates} {
-    XDC1 1.5 1 {VDDG VDDG} {VDDG}
-    XCPA1 1.5 2 {XP OUTP XP} {OUTN OUTN}
-    XCPB1 1.5 2 {XN OUTN XN} {OUTP OUTP}
-    XCPB2 1.5 2 {XN OUTN XN} {OUTP OUTP}
-    XCPA2 1.5 2 {XP OUTP XP} {OUTN OUTN}
-    XDC2 1.5 1 {VDDG VDDG} {VDDG}
-} {
-    row $name $pm $w 0.13 $nf $x $y $columns $gates
-    set x [expr {$x + $nf * 0.51 + 0.92}]
-}
-
-# Input pair in four single fingers INP INN INN INP, mirrored so that XN and XP carry alike drains,
-# tail halves and dummies at the ends
-set y 16.8
-set below [band 14.5 {VDDG XN TAIL XP}]
-set above [band 20.2 {FIRE_B TAIL VDDG INP INN}]
-set x 0.58
-foreach {name w l nf columns gates} {
-    XTAIL1 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
-    XDI1 2.5 0.26 1 {TAIL TAIL} {TAIL}
-    XINA1 2.5 0.26 1 {XN TAIL} {INP}
-    XINB1 2.5 0.26 1 {XP TAIL} {INN}
-    XINB2 2.5 0.26 1 {TAIL XP} {INN}
-    XINA2 2.5 0.26 1 {TAIL XN} {INP}
-    XDI2 2.5 0.26 1 {TAIL TAIL} {TAIL}
-    XTAIL2 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
-} {
-    row $name $pm $w $l $nf $x $y $columns $gates
-    set x [expr {$x + $nf * ($l + 0.38) + 0.92}]
-}
-set rail 23.0
-
-# N-well over both PMOS rows, tapped to VDDG at the right
-kusl::rect nwell 0 10.3 [expr {$width + 0.7}] 19.9
-kusl::rect nsd [expr {$width - 0.05}] 10.9 [expr {$width + 0.45}] 18.4
-kusl::rect nsc $width 11.0 [expr {$width + 0.4}] 18.3
-
-# Straps join each net's bars: supplies, FIRE_B and TAIL on the left; XN OUTN OUTP XP on the right
-# in mirror order, so that each side has alike neighbours
-proc strap {net x {extra {}}} {
-    set ys $extra
-    foreach band $::bands {
-        if {[dict exists $band $net]} { lappend ys [dict get $band $net] }
+# Mirror images of bars and straps
+proc my {y} {
+    foreach {a b} [list $::yA_p $::yA_n $::yB_p $::yB_n $::yC_op $::yC_on $::yC_p $::yC_n] {
+        if {abs($y - $a) < 1e-6} { return $b }
+        if {abs($y - $b) < 1e-6} { return $a }
     }
-    kusl::strap $x $ys
+    return $y
 }
-strap VSS -0.45 -1.0
-strap VDDG $width $rail
-strap FIRE_B -2.2
-strap TAIL -1.6
-strap XN [expr {$width + 0.9}]
-strap OUTN [expr {$width + 1.4}]
-strap OUTP [expr {$width + 1.9}]
-strap XP [expr {$width + 2.4}]
+proc mrect {layer x1 y1 x2 y2 {bar 0}} {
+    kusl::rect $layer $x1 $y1 $x2 $y2
+    if {$bar} {
+        set y2 [expr {[my $y1] + $y2 - $y1}]
+        set y1 [my $y1]
+    }
+    kusl::rect $layer [mx $x2] $y1 [mx $x1] $y2
+}
+proc mstrap {x ys} {
+    # both straps of a pair span the same heights
+    set all [concat $ys [lmap y $ys {my $y}]]
+    set lo [expr {[tcl::mathfunc::min {*}$all] - 0.05}]
+    set hi [expr {[tcl::mathfunc::max {*}$all] + 0.31}]
+    foreach side {0 1} {
+        set x1 [expr {$side ? [mx [expr {$x + 0.26}]] : $x}]
+        kusl::rect metal1 $x1 $lo [expr {$x1 + 0.26}] $hi
+        foreach y $ys { kusl::rect via1 $x1 $y [expr {$x1 + 0.26}] [expr {$y + 0.26}] }
+        set ys [lmap y $ys {my $y}]
+    }
+}
 
-# Grow the straps of each differential pair to one span, so that both sides carry alike Metal1
-foreach {a xa b xb} [list OUTP [expr {$width + 1.9}] OUTN [expr {$width + 1.4}] XP [expr {$width + 2.4}] XN [expr {$width + 0.9}]] {
-    set ys {}
-    foreach band $bands {
-        foreach net [list $a $b] {
-            if {[dict exists $band $net]} { lappend ys [dict get $band $net] }
+# Metal1 stub and via onto a bar
+proc stub {x1 y1 x2 y2 yb key} {
+    if {$yb < $y1} {
+        kusl::rect metal1 $x1 [expr {$yb - 0.05}] $x2 $y2
+    } else {
+        kusl::rect metal1 $x1 $y1 $x2 [expr {$yb + 0.31}]
+    }
+    kusl::rect via1 $x1 $yb $x2 [expr {$yb + 0.26}]
+    lappend ::touch($key@[format %.2f $yb]) $x1 $x2
+}
+
+# One device from its diffusion's left end; returns the right end.
+# Columns and gates go to their net's bar; - ties a dummy at the device, + leaves a gate to the caller.
+# A flipped device has its gates at the bottom.
+proc dev {name type w l nf xd y cols gates {flip 0}} {
+    set dx [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
+    set x [expr {$xd - $dx}]
+    if {$flip} {
+        kusl::device $::cell $name $type $w $l $nf $x $y topc 0 botc 1
+    } else {
+        kusl::device $::cell $name $type $w $l $nf $x $y
+    }
+    set h [expr {$type eq "sg13_lv_pmos" ? $w + 0.68 : $w + 0.55}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lassign [kusl::column $type $w $l $k] x1 y1 x2 y2
+        if {$flip} { lassign [list [expr {$h - $y2}] [expr {$h - $y1}]] y1 y2 }
+        set x1 [expr {$x + $x1}]
+        set x2 [expr {$x + $x2}]
+        set y1 [expr {$y + $y1}]
+        set y2 [expr {$y + $y2}]
+        set net [lindex $cols $k]
+        set ::col($name,$k) [list $x1 $y1 $x2 $y2]
+        if {$net ne "-"} { stub $x1 $y1 $x2 $y2 [bar $net $name] $net }
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lassign [kusl::gate $type $w $l $k] x1 y1 x2 y2
+        if {$flip} { lassign [list [expr {$h - $y2}] [expr {$h - $y1}]] y1 y2 }
+        set x1 [expr {$x + $x1}]
+        set x2 [expr {$x + $x2}]
+        set y1 [expr {$y + $y1}]
+        set y2 [expr {$y + $y2}]
+        set ::pad($name,$k) [list $x1 $y1 $x2 $y2]
+        set net [lindex $gates $k]
+        if {$net eq "-"} {
+            # dummy gate tied to its column
+            set kk [expr {$k == 0 ? 0 : $k + 1}]
+            lassign $::col($name,$kk) cx1 cy1 cx2 cy2
+            kusl::rect metal1 [expr {min($x1, $cx1)}] $y1 [expr {max($x2, $cx2)}] $y2
+            kusl::rect metal1 $cx1 [expr {min($y1, $cy1)}] $cx2 [expr {max($y2, $cy2)}]
+        } elseif {$net ne "+"} {
+            stub $x1 $y1 $x2 $y2 [bar $net $name] $net
         }
     }
-    set ys [lsort -real $ys]
-    foreach x [list $xa $xb] {
-        kusl::rect metal1 $x [expr {[lindex $ys 0] - 0.05}] [expr {$x + 0.26}] [expr {[lindex $ys end] + 0.31}]
+    return [expr {$xd + $nf * ($l + 0.38) + 0.3}]
+}
+
+# Bar of a net in a row
+proc bar {net name} {
+    set row [string index $name 0]
+    return [dict get $::bars $row $net]
+}
+
+# Vias on a bar so far
+proc touched {net y} {
+    set key $net@[format %.2f $y]
+    if {[info exists ::touch($key)]} { return $::touch($key) }
+    return {}
+}
+
+# Bars of a pair over mirrored spans
+proc pairbar {p n yp yn {extra {}}} {
+    set xs [concat [touched $p $yp] [lmap x [touched $n $yn] {mx $x}] $extra]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.05}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.05}]
+    kusl::rect metal2 $x1 $yp $x2 [expr {$yp + 0.26}]
+    kusl::rect metal2 [mx $x2] $yn [mx $x1] [expr {$yn + 0.26}]
+}
+# A bar over a span symmetric about the axis
+proc onebar {net y {extra {}}} {
+    set xs [concat [touched $net $y] $extra]
+    set xs [concat $xs [lmap x $xs {mx $x}]]
+    kusl::rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.05}] $y \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.05}] [expr {$y + 0.26}]
+}
+
+# Heights, bottom up
+set rail_lo 0.0
+set yA_p 0.86
+set yA_n 1.48
+set yA_s 2.04
+set y_nmos 2.45
+set yB_s 3.65
+set yB_n 4.2
+set yB_p 4.82
+set yB_v 5.38
+set y_cross 5.62
+set yC_vlo 7.69
+set yC_n 8.24
+set yC_on 8.86
+set yC_op 9.48
+set yC_p 10.10
+set yC_vhi 10.65
+set yC_t 11.20
+set y_in 11.29
+set yD_v0 13.69
+set yD_inn 14.25
+set yD_inp 14.87
+set yD_v 15.43
+set yD_f 15.98
+set rail_hi 16.53
+set height [expr {$rail_hi + 0.5}]
+
+# Bars of each row by net: N = NMOS row, C = PMOS cross row, I = input row
+set bars [dict create \
+    N [dict create VSS 0.12 OUTP $yA_p OUTN $yA_n XP $yA_n XN $yA_p] \
+    C [dict create VDDG $yC_vlo XP $yC_p OUTP $yC_op OUTN $yC_on XN $yC_n] \
+    I [dict create TAIL $yC_t XP $yC_p XN $yC_n VDDG $yC_vhi INP $yD_inp INN $yD_inn FIRE_B $yD_f]]
+# Gates of both cross pairs
+dict set bars N OUTP_g $yB_p
+dict set bars N OUTN_g $yB_n
+dict set bars C OUTP_g $yB_p
+dict set bars C OUTN_g $yB_n
+
+# Row of devices centred on the axis
+proc row {y type specs gaps {flip 0}} {
+    set total 0.0
+    set i 0
+    foreach {name w l nf cols gates} $specs {
+        set total [expr {$total + $nf * ($l + 0.38) + 0.3}]
+        if {$i < [llength $gaps]} { set total [expr {$total + [lindex $gaps $i]}] }
+        incr i
+    }
+    set xd [expr {$::c - $total / 2.0}]
+    set i 0
+    foreach {name w l nf cols gates} $specs {
+        set xd [dev $name $type $w $l $nf $xd $y $cols $gates $flip]
+        if {$i < [llength $gaps]} { set xd [expr {$xd + [lindex $gaps $i]}] }
+        incr i
+    }
+    return [list [expr {$::c - $total / 2.0}] [expr {$::c + $total / 2.0}]]
+}
+
+# NMOS row: resets outside, cross pair A B B A (A = MCNP, B = MCNN) in one diffusion between dummies
+set nrow [row $y_nmos sg13_lv_nmos {
+    NRL 0.5 0.13 2 {XP VSS OUTP} {+ +}
+    NCR 0.5 0.2 10 {VSS VSS OUTP VSS OUTN VSS OUTN VSS OUTP VSS VSS} {- + + + + + + + + -}
+    NRR 0.5 0.13 2 {OUTN VSS XN} {+ +}
+} {0.5 0.5}]
+
+# PMOS cross pair, gates down: A B B A (A = MCPP, B = MCPN) between dummies
+set crow [row $y_cross sg13_lv_pmos {
+    CDL 1.5 0.13 1 {VDDG VDDG} {-}
+    CA1 1.5 0.13 2 {XP OUTP XP} {+ +}
+    CB1 1.5 0.13 2 {XN OUTN XN} {+ +}
+    CB2 1.5 0.13 2 {XN OUTN XN} {+ +}
+    CA2 1.5 0.13 2 {XP OUTP XP} {+ +}
+    CDR 1.5 0.13 1 {VDDG VDDG} {-}
+} {0.5 0.9 0.5 0.9 0.5} 1]
+
+# Input pair A A B B B B A A (A = MINP, B = MINN) on a shared TAIL, dummies and tail halves outside
+set irow [row $y_in sg13_lv_pmos {
+    ITL 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
+    IDL 1.25 0.26 1 {VDDG VDDG} {-}
+    IIN 1.25 0.26 8 {TAIL XN TAIL XP TAIL XP TAIL XN TAIL} {INP INP INN INN INN INN INP INP}
+    IDR 1.25 0.26 1 {VDDG VDDG} {-}
+    ITR 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
+} {0.5 0.5 0.5 0.5}]
+
+# Cross-pair gates: OUTN at the ends, OUTP in the middle
+proc joinpads {pads} {
+    set x1 1e9
+    set x2 -1e9
+    foreach p $pads {
+        lassign $::pad($p) a y1 b y2
+        set x1 [expr {min($x1, $a)}]
+        set x2 [expr {max($x2, $b)}]
+    }
+    kusl::rect metal1 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+lassign [joinpads {NCR,3 NCR,4 NCR,5 NCR,6}] nx1 ny1 nx2 ny2
+lassign [joinpads {CB1,0 CB1,1 CB2,0 CB2,1}] px1 py1 px2 py2
+kusl::rect metal1 [expr {$c - 0.13}] $ny1 [expr {$c + 0.13}] $py2
+kusl::rect via1 [expr {$c - 0.13}] $yB_p [expr {$c + 0.13}] [expr {$yB_p + 0.26}]
+foreach {n1 n2 p1 p2} {NCR,1 NCR,2 CA1,0 CA1,1 NCR,8 NCR,7 CA2,1 CA2,0} {
+    lassign [joinpads [list $n1 $n2]] nx1 ny1 nx2 ny2
+    lassign [joinpads [list $p1 $p2]] px1 py1 px2 py2
+    # riser at the outer NMOS pad
+    if {$px1 < $c} {
+        set rx $nx1
+        kusl::rect metal1 $px1 $py1 [expr {$rx + 0.26}] $py2
+    } else {
+        set rx [expr {$nx2 - 0.26}]
+        kusl::rect metal1 $rx $py1 $px2 $py2
+    }
+    kusl::rect metal1 $rx $ny1 [expr {$rx + 0.26}] $py2
+    kusl::rect via1 $rx $yB_n [expr {$rx + 0.26}] [expr {$yB_n + 0.26}]
+}
+
+# B columns as high as the A drains
+foreach name {CB1 CB2} {
+    for {set k 0} {$k <= 2} {incr k} {
+        lassign $col($name,$k) x1 y1 x2 y2
+        kusl::rect metal1 $x1 $y2 $x2 [expr {$yC_op + 0.31}]
     }
 }
 
-# Stretch the bars of each differential pair of nets over the same span, so both sides carry alike
-# wire; every band keeps FIRE_B away from them and gives each side alike neighbours
-foreach band $bands {
-    foreach net {OUTP OUTN XP XN VDDG} {
-        if {[dict exists $band $net]} { kusl::reach [dict get $band $net] -2.2 [expr {$width + 2.66}] }
+# Alike stubs on both sides
+foreach {name k} {NCR 4 NCR 6 NRR 0 NRL 0} {
+    lassign $col($name,$k) x1 y1 x2 y2
+    kusl::rect metal1 $x1 [expr {$yA_p - 0.05}] $x2 $y1
+}
+for {set k 2} {$k <= 5} {incr k} {
+    lassign $pad(IIN,$k) x1 y1 x2 y2
+    kusl::rect metal1 $x1 $y2 $x2 [expr {$yD_inp + 0.31}]
+}
+
+# Shield bars
+foreach name {NRL NCR NRR} n {2 10 2} {
+    for {set k 0} {$k <= $n} {incr k} {
+        if {[lindex [dict get {NRL {XP VSS OUTP} NRR {OUTN VSS XN}
+            NCR {VSS VSS OUTP VSS OUTN VSS OUTN VSS OUTP VSS VSS}} $name] $k] ne "VSS"} { continue }
+        lassign $col($name,$k) x1 y1 x2 y2
+        kusl::rect via1 $x1 $yA_s $x2 [expr {$yA_s + 0.26}]
+        lappend touch(VSS@[format %.2f $yA_s]) $x1 $x2
     }
 }
+foreach p {NCR,0 NCR,9} {
+    lassign $pad($p) x1 y1 x2 y2
+    stub $x1 $y1 $x2 $y2 $yB_s VSS
+}
+foreach p {CDL,0 CDR,0} {
+    lassign $pad($p) x1 y1 x2 y2
+    stub $x1 $y1 $x2 $y2 $yB_v VDDG
+}
+
+# Reset gate pads to least area
+foreach p {NRL,0 NRL,1 NRR,0 NRR,1} {
+    lassign $pad($p) x1 y1 x2 y2
+    kusl::rect metal1 $x1 $y1 $x2 [expr {$y2 + 0.2}]
+}
+
+# Dummy and tail VDDG columns merged
+lassign $col(CDL,1) x1 y1 x2 y2
+lassign $col(ITL,2) ax1 ay1 ax2 ay2
+mrect metal1 $ax1 [expr {$yC_vhi - 0.05}] $x2 [expr {$yC_vhi + 0.31}]
+
+# Dummy outer columns to the upper VDDG bar
+# Only the outer ones rise, away from the A halves' columns.
+foreach {name k} {CDL 0 CDR 1} {
+    lassign $col($name,$k) x1 y1 x2 y2
+    stub $x1 $y1 $x2 $y2 $yC_vhi VDDG
+}
+
+# Straps, mirrored
+set s_outp 1.77
+set s_xp 1.15
+set s_fire 0.53
+set s_vddg 1.10
+mstrap $s_outp [list $yA_p $yB_p $yC_op]
+mstrap $s_xp [list $yA_n $yC_p]
+mstrap $s_vddg [list $yC_vhi $yD_v0 $yD_v [expr {$rail_hi + 0.12}]]
+
+# FIRE_B down to the resets
+# The reset gates reach it in poly, under the inner straps.
+lassign $pad(NRL,0) px1 py1 px2 py2
+lassign $pad(NRL,1) qx1 qy1 qx2 qy2
+set fy1 [expr {$py1 - 0.07}]
+set fy2 [expr {$py2 + 0.07}]
+mrect poly [expr {$s_fire - 0.02}] $fy1 [expr {$qx2 + 0.02}] $fy2
+mrect polycont [expr {$s_fire + 0.05}] $py1 [expr {$s_fire + 0.21}] $py2
+mrect metal1 $s_fire [expr {$py1 - 0.02}] [expr {$s_fire + 0.26}] [expr {$yD_f + 0.31}]
+mrect via1 $s_fire $yD_f [expr {$s_fire + 0.26}] [expr {$yD_f + 0.26}]
+
+# Inner-node reset drains
+lassign $col(NRL,0) x1 y1 x2 y2
+mrect metal2 [expr {$s_xp - 0.05}] $yA_n [expr {$x2 + 0.05}] [expr {$yA_n + 0.26}] 1
+
+# Bars
+pairbar OUTP OUTN $yA_p $yA_n [list $s_outp]
+kusl::rect metal2 0 $yB_p $width [expr {$yB_p + 0.26}]
+kusl::rect metal2 0 $yB_n $width [expr {$yB_n + 0.26}]
+pairbar OUTP OUTN $yC_op $yC_on [list $s_outp]
+pairbar XP XN $yC_p $yC_n [list $s_xp]
+onebar VDDG $yC_vlo
+onebar VSS $yA_s
+onebar VSS $yB_s
+onebar VDDG $yB_v
+onebar VDDG $yC_vhi [list $s_vddg]
+onebar TAIL $yC_t
+pairbar INP INN $yD_inp $yD_inn
+# VDDG bars around INP and INN
+foreach y [list $yD_v0 $yD_v] {
+    kusl::rect metal2 [expr {$s_vddg - 0.05}] $y [expr {[mx $s_vddg] + 0.05}] [expr {$y + 0.26}]
+}
+kusl::rect metal2 0 $yD_f $width [expr {$yD_f + 0.26}]
+
+# Substrate tap under VSS
+kusl::rect psd 0.2 0.03 [expr {$width - 0.2}] 0.47
+kusl::rect psc 0.3 0.1 [expr {$width - 0.3}] 0.4
+kusl::rect metal1 0.25 0.07 [expr {$width - 0.25}] 0.43
+kusl::rect via1 0.4 0.12 [expr {$width - 0.4}] 0.38
+# N-well over the PMOS rows
+kusl::rect nwell 0.3 [expr {$y_cross + 0.06}] [expr {$width - 0.3}] $height
+# N-well taps under the VDDG straps
+mrect nsd [expr {$s_vddg - 0.04}] [expr {$yD_v0 - 0.1}] [expr {$s_vddg + 0.30}] [expr {$yD_f + 0.15}]
+mrect nsc [expr {$s_vddg + 0.03}] [expr {$yD_v0 - 0.03}] [expr {$s_vddg + 0.23}] [expr {$yD_f + 0.08}]
 
 # Ports
-kusl::pin VSS metal2 $left -1.0 $right -0.5
-kusl::pin VDDG metal2 $left $rail $right [expr {$rail + 0.5}]
-kusl::pin INP metal2 4.7 21.7 5.7 21.96 input
-kusl::pin INN metal2 6.7 22.2 7.7 22.46 input
-kusl::pin FIRE_B metal2 -2.4 20.2 -1.8 20.46 input
-kusl::pin OUTN metal2 [expr {$width + 0.9}] 6.2 [expr {$width + 1.5}] 6.46 output
-kusl::pin OUTP metal2 [expr {$width + 1.4}] 5.7 [expr {$width + 2.0}] 5.96 output
+kusl::pin VSS metal2 0 $rail_lo $width [expr {$rail_lo + 0.5}]
+kusl::pin VDDG metal2 0 $rail_hi $width $height
+kusl::pin INP metal2 [expr {$c - 1.02}] $yD_inp [expr {$c - 0.62}] [expr {$yD_inp + 0.26}] input
+kusl::pin INN metal2 [expr {$c + 0.62}] $yD_inn [expr {$c + 1.02}] [expr {$yD_inn + 0.26}] input
+kusl::pin FIRE_B metal2 0 $yD_f 0.4 [expr {$yD_f + 0.26}] input
+kusl::pin OUTP metal2 [expr {$width - 0.4}] $yB_p $width [expr {$yB_p + 0.26}] output
+kusl::pin OUTN metal2 [expr {$width - 0.4}] $yB_n $width [expr {$yB_n + 0.26}] output
 
-kusl::bars
 save $cell
 writeall force
 gds write $cell.gds
