@@ -5,83 +5,282 @@ set cell kusl_sr
 drc off
 load $cell -force
 
-# Three groups side by side, each with its own straps: the skewed input gates with the CLR
-# inverter, the latch with the RD driver, and the RUN gate. SETB, RSTB and CLRB cross on shared bars.
-# OUTP and OUTN keep alike neighbours, away from CLR and CLRB, which move in the first read.
-set cross [dict create SETB 17.8 RSTB 18.3 CLRB 18.8]
-set levels [dict create low 0.0 nmos_y 3.8 gates 6.9 high 9.8 pmos_y 12.0 tops 15.0 rail 19.4]
-set straps [dict create]
-lassign [kusl::group $cell 0 $levels {
-    {VSS CLRB SETB SX RSTB RX}
-    {CLR CLRB VDDG OUTP OUTN}
-    {VDDG CLRB SETB RSTB}
-    {CLR CLRB VDDG OUTP OUTN}
-} {
-    XCLN 1 0.13 1 {CLRB VSS} {CLR}
-    XSN 1.2 0.13 1 {SETB SX} {OUTP}
-    XSNC 2.4 0.13 1 {SX VSS} {CLRB}
-    XRN 1.2 0.13 1 {RSTB RX} {OUTN}
-    XRNC 2.4 0.13 1 {RX VSS} {CLRB}
-} {
-    XCLP 2 0.13 1 {CLRB VDDG} {CLR}
-    XSP 2 0.13 2 {SETB VDDG SETB} {OUTP OUTP}
-    XSPC 0.3 0.13 1 {SETB VDDG} {CLRB}
-    XRP 2 0.13 2 {RSTB VDDG RSTB} {OUTN OUTN}
-    XRPC 0.3 0.13 1 {RSTB VDDG} {CLRB}
-} {CLR CLRB SETB OUTP OUTN RSTB} $cross] x found end
-dict for {net sx} $found { dict lappend straps $net $sx }
+# One row pair: NMOS gate pads face the PMOS gate pads across a channel of gate tracks, so each
+# gate input is a short vertical line; drains drop to local bars below the NMOS row and above the
+# PMOS row and meet on one strap per gate. Sources go straight to the rails.
+namespace eval sr {}
+set ::sr::yng 3.6
+set ::sr::ypg 8.0
+set ::sr::rail 11.8
+set ::sr::pitch 0.51
+set ::sr::spans [dict create]
+set ::sr::devs [dict create]
 
-# VDDG bars between CLR/CLRB and the StrongARM outputs in both gate bands, on the group's N-well tap strap
-kusl::rect metal1 [expr {$end + 0.16}] 7.85 [expr {$end + 0.42}] 9.8
-foreach y {7.9 16.0} {
-    kusl::rect metal2 -0.05 $y [expr {$end + 0.47}] [expr {$y + 0.26}]
-    kusl::rect via1 [expr {$end + 0.16}] $y [expr {$end + 0.42}] [expr {$y + 0.26}]
-}
-lassign [kusl::group $cell $x $levels {
-    {VSS Q QB RD}
-    {SETB QB Q RSTB CLRB}
-    {VDDG Q QB RD}
-    {SETB QB RSTB Q CLRB}
-} {
-    XQN 0.3 0.13 2 {Q - VSS} {SETB QB}
-    XBN 0.6 0.13 3 {QB - - VSS} {Q RSTB CLRB}
-    XDN 2.4 0.13 2 {RD - VSS} {QB SETB}
-} {
-    XQP 0.3 0.13 2 {Q VDDG Q} {SETB QB}
-    XBP1 1.5 0.13 2 {QB VDDG QB} {RSTB RSTB}
-    XBP 0.3 0.13 2 {QB VDDG QB} {Q CLRB}
-    XDP1 2 0.13 1 {RD VDDG} {SETB}
-    XDP2 0.5 0.13 1 {RD VDDG} {QB}
-} {SETB RSTB CLRB Q QB RD} $cross] x found
-dict for {net sx} $found { dict lappend straps $net $sx }
+# Gate tracks, bottom up
+array set trk {M0 3.9 M1 4.4 M2 4.9 M3 5.4 M4 5.9 M5 6.4 M6 6.9 M7 7.4 L0 0.0 L1 0.5 U0 10.6 U1 11.1}
 
-# RUN = SETB AND RSTB for the timing block, which turns the source off once it falls
-lassign [kusl::group $cell $x $levels {
-    {VSS DONE RUN}
-    {SETB RSTB DONE}
-    {VDDG DONE RUN}
-    {SETB RSTB DONE}
-} {
-    XNDN 0.5 0.13 2 {DONE - VSS} {SETB RSTB}
-    XNRUN 1 0.13 1 {RUN VSS} {DONE}
-} {
-    XPDN 0.5 0.13 2 {DONE VDDG DONE} {SETB RSTB}
-    XPRUN 2 0.13 1 {RUN VDDG} {DONE}
-} {SETB RSTB DONE RUN} $cross] right found
-dict for {net sx} $found { dict lappend straps $net $sx }
-
-# Shared bars between the groups' straps
-kusl::crossbars $cross $straps
-
-# Ports: supply rails across the cell, signals on their bars beside the straps
-kusl::pin VSS metal2 -0.2 -1.0 $right -0.5
-kusl::pin VDDG metal2 -0.2 19.4 $right 19.9
-foreach {net y class} {CLR 6.9 input OUTP 8.4 input OUTN 8.9 input RD 1.5 output RUN 1.0 output} {
-    set x [lindex [dict get $straps $net] 0]
-    kusl::pin $net metal2 $x $y [expr {$x + 0.6}] [expr {$y + 0.26}] $class
+# One device from the kit's generator: NMOS with gate pads on top, PMOS with gate pads below
+proc sr::device {name type w nf x} {
+    if {$type eq "n"} {
+        set y [expr {$::sr::yng - $w - 0.48}]
+        set model sg13_lv_nmos
+        set pads {topc 1 botc 0}
+    } else {
+        set y [expr {$::sr::ypg - 0.07}]
+        set model sg13_lv_pmos
+        set pads {topc 0 botc 1}
+    }
+    box $x $y $x $y
+    magic::gencell sg13g2::$model $name w $w l 0.13 nf $nf m 1 guard 0 {*}$pads \
+        viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    cellname rename [instance list celldef] kusl_sr_[string tolower $name]
+    select clear
+    dict set ::sr::devs $name [list $type $w $nf $x $y]
 }
 
-puts "kusl_sr: RUN strap [dict get $straps RUN], right edge $right"
+# Metal1 column k of a device: x1 y1 x2 y2
+proc sr::column {name k} {
+    lassign [dict get $::sr::devs $name] type w nf x y
+    if {$type eq "n"} {
+        set x1 [expr {$x + 0.02 + $k * $::sr::pitch}]
+        return [list $x1 [expr {$y + 0.25}] [expr {$x1 + 0.26}] [expr {$y + 0.11 + $w}]]
+    }
+    set x1 [expr {$x + 0.33 + $k * $::sr::pitch}]
+    return [list $x1 [expr {$y + 0.44}] [expr {$x1 + 0.26}] [expr {$y + 0.30 + $w}]]
+}
+
+proc sr::gatex {name k} {
+    lassign [dict get $::sr::devs $name] type w nf x y
+    if {$type eq "n"} { return [expr {$x + 0.275 + $k * $::sr::pitch}] }
+    return [expr {$x + 0.585 + $k * $::sr::pitch}]
+}
+
+# Via at a bar crossing; the bar of net at y grows to cover it
+proc sr::via {net x y} {
+    kusl::rect via1 $x $y [expr {$x + 0.26}] [expr {$y + 0.26}]
+    sr::reach $net $x $y [expr {$x + 0.26}]
+}
+
+proc sr::reach {net x1 y x2} {
+    set key [list $net [format %.3f $y]]
+    if {[dict exists $::sr::spans $key]} {
+        lassign [dict get $::sr::spans $key] a b
+        set x1 [expr {min($x1, $a)}]
+        set x2 [expr {max($x2, $b)}]
+    }
+    dict set ::sr::spans $key [list $x1 $x2]
+}
+
+proc sr::bars {} {
+    dict for {key span} $::sr::spans {
+        lassign $key net y
+        lassign $span x1 x2
+        kusl::rect metal2 [expr {$x1 - 0.05}] $y [expr {$x2 + 0.05}] [expr {$y + 0.26}]
+    }
+}
+
+# Columns: each to VSS or VDDG (the rail), to a track by name, or - (a stack node, left unwired)
+proc sr::columns {name nets} {
+    global trk
+    lassign [dict get $::sr::devs $name] type
+    set k 0
+    foreach net $nets {
+        lassign [sr::column $name $k] x1 y1 x2 y2
+        incr k
+        if {$net eq "-"} {
+            kusl::rect metal1 $x1 [expr {$y1 - 0.3}] $x2 $y2
+            continue
+        }
+        lassign [split $net :] net t
+        if {$type eq "n"} {
+            if {$net eq "VSS"} {
+                kusl::rect metal1 $x1 -1.05 $x2 $y1
+                kusl::rect via1 $x1 -1.0 $x2 -0.74
+                continue
+            }
+            set yb $trk($t)
+            kusl::rect metal1 $x1 [expr {$yb - 0.05}] $x2 $y1
+        } else {
+            if {$net eq "VDDG"} {
+                kusl::rect metal1 $x1 $y2 $x2 [expr {$::sr::rail + 0.31}]
+                kusl::rect via1 $x1 $::sr::rail $x2 [expr {$::sr::rail + 0.26}]
+                continue
+            }
+            set yb $trk($t)
+            kusl::rect metal1 $x1 $y2 $x2 [expr {$yb + 0.31}]
+        }
+        sr::via $net $x1 $yb
+    }
+}
+
+# Gate k of a device to a track; a line joins an NMOS pad to the PMOS pad above it
+proc sr::gate {name k net t} {
+    global trk
+    lassign [dict get $::sr::devs $name] type
+    set x [sr::gatex $name $k]
+    set yb $trk($t)
+    if {$type eq "n"} {
+        kusl::rect metal1 $x [expr {$::sr::yng - 0.16}] [expr {$x + 0.26}] [expr {$yb + 0.31}]
+    } else {
+        kusl::rect metal1 $x [expr {$yb - 0.05}] [expr {$x + 0.26}] [expr {$::sr::ypg + 0.16}]
+    }
+    sr::via $net $x $yb
+}
+
+proc sr::line {x net t} {
+    global trk
+    kusl::rect metal1 $x [expr {$::sr::yng - 0.16}] [expr {$x + 0.26}] [expr {$::sr::ypg + 0.16}]
+    if {$t ne ""} { sr::via $net $x $trk($t) }
+}
+
+# Metal1 strap at x over the tracks ts of one net, with a via on each
+proc sr::strap {net x ts {y1 {}} {y2 {}}} {
+    global trk
+    set ys {}
+    foreach t $ts { lappend ys $trk($t) }
+    set ys [lsort -real $ys]
+    set lo [expr {[lindex $ys 0] - 0.05}]
+    set hi [expr {[lindex $ys end] + 0.31}]
+    if {$y1 ne ""} { set lo [expr {min($lo, $y1)}] }
+    if {$y2 ne ""} { set hi [expr {max($hi, $y2)}] }
+    kusl::rect metal1 $x $lo [expr {$x + 0.26}] $hi
+    foreach y $ys { sr::via $net $x $y }
+}
+
+# Substrate and N-well taps at x
+proc sr::taps {x} {
+    kusl::rect psd $x 1.6 [expr {$x + 0.5}] 2.4
+    kusl::rect psc [expr {$x + 0.07}] 1.67 [expr {$x + 0.43}] 2.33
+    kusl::rect metal1 [expr {$x + 0.1}] -1.05 [expr {$x + 0.4}] 2.4
+    kusl::rect via1 [expr {$x + 0.1}] -1.0 [expr {$x + 0.36}] -0.74
+    set y [expr {$::sr::ypg - 0.07}]
+    kusl::rect nsd [expr {$x + 0.05}] [expr {$y + 0.6}] [expr {$x + 0.55}] [expr {$y + 1.6}]
+    kusl::rect nsc [expr {$x + 0.12}] [expr {$y + 0.67}] [expr {$x + 0.48}] [expr {$y + 1.53}]
+    kusl::rect metal1 [expr {$x + 0.12}] [expr {$y + 0.6}] [expr {$x + 0.46}] [expr {$::sr::rail + 0.31}]
+    kusl::rect via1 [expr {$x + 0.16}] $::sr::rail [expr {$x + 0.42}] [expr {$::sr::rail + 0.26}]
+}
+
+# Skewed set and reset gates, one drawing shifted: OUTP and OUTN lines, bars and shields alike.
+# Every bar over them spans both gates, so each output crosses the same nets the same number of times.
+foreach {side x in out mid} {set 0.6 OUTP SETB SX reset 4.1 OUTN RSTB RX} {
+    set s [string toupper [string index $side 0]]
+    set t [expr {$side eq "set" ? "M2" : "M3"}]
+    sr::device X${s}N n 1.2 1 $x
+    sr::device X${s}NC n 2.4 1 [expr {$x + 1.94}]
+    sr::device X${s}P p 2 2 [expr {$x - 0.31}]
+    sr::device X${s}PC p 0.3 1 [expr {$x + 1.63}]
+    sr::columns X${s}N [list $out:L1 $mid:L0]
+    sr::columns X${s}NC [list $mid:L0 VSS]
+    sr::columns X${s}P [list $out:U0 VDDG $out:U0]
+    sr::columns X${s}PC [list $out:U0 VDDG]
+    sr::line [sr::gatex X${s}N 0] $in $t
+    sr::line [sr::gatex X${s}P 1] $in $t
+    sr::line [sr::gatex X${s}NC 0] CLRB M0
+    sr::strap $out [expr {$x + 1.50}] [list L1 U0 [expr {$side eq "set" ? "M5" : "M7"}]]
+}
+set xio [expr {[sr::gatex XRP 1] + 0.26}]
+foreach {net t} {OUTP M2 OUTN M3 VDDG M1 VDDG M4} {
+    sr::reach $net 0.05 $trk($t) $xio
+}
+sr::reach CLRB 0.6 $trk(M0) 0.86
+sr::reach SETB 0.6 $trk(M5) 0.86
+
+# VDDG bars between CLR/CLRB and the StrongARM outputs, tied to the rail at the left edge
+# and a VDDG line between the two gates, so that OUTN's lines have the same neighbour as OUTP's
+foreach x [list 0.1 [expr {[sr::gatex XRN 0] - 0.775}]] {
+    sr::strap VDDG $x {M1 M4} {} [expr {$::sr::rail + 0.31}]
+    kusl::rect via1 $x $::sr::rail [expr {$x + 0.26}] [expr {$::sr::rail + 0.26}]
+}
+
+sr::taps 7.3
+
+# CLR inverter; CLR comes up from the bottom edge
+set x 8.6
+sr::device XCLN n 1 1 $x
+sr::device XCLP p 2 1 [expr {$x - 0.31}]
+sr::columns XCLN {CLRB:L1 VSS}
+sr::columns XCLP {CLRB:U0 VDDG}
+sr::line [sr::gatex XCLN 0] CLR M1
+sr::strap CLR [expr {$x - 0.55}] {M1} -1.05
+sr::strap CLRB [expr {$x + 0.97}] {L1 M0 U0}
+
+# RUN = SETB AND RSTB
+set x 10.1
+sr::device XNDN n 0.5 2 $x
+sr::device XPDN p 0.5 2 [expr {$x - 0.31}]
+sr::columns XNDN {DONE:L0 - VSS}
+sr::columns XPDN {DONE:U1 VDDG DONE:U1}
+sr::line [sr::gatex XNDN 0] SETB M5
+sr::line [sr::gatex XNDN 1] RSTB M7
+sr::strap DONE [expr {$x + 1.48}] {L0 M2 U1}
+set x 12.1
+sr::device XNRUN n 1 1 $x
+sr::device XPRUN p 2 1 [expr {$x - 0.31}]
+sr::columns XNRUN {RUN:L1 VSS}
+sr::columns XPRUN {RUN:U0 VDDG}
+sr::line [sr::gatex XNRUN 0] DONE M2
+set xrun [expr {$x + 0.97}]
+sr::strap RUN $xrun {L1 U0} -1.05
+
+# QB = NAND(Q, RSTB, CLRB); the stack runs from VSS up to QB
+set x 13.5
+sr::device XBN n 0.6 3 $x
+sr::device XBP1 p 1.5 2 [expr {$x + 0.2}]
+sr::device XBP p 0.3 2 [expr {$x + 2.14}]
+sr::columns XBN {VSS - - QB:L1}
+sr::columns XBP1 {VDDG QB:U0 VDDG}
+sr::columns XBP {QB:U0 VDDG QB:U0}
+sr::gate XBN 0 CLRB M0
+sr::line [sr::gatex XBN 1] RSTB M7
+sr::gate XBN 2 Q M1
+sr::gate XBP1 1 RSTB M7
+sr::gate XBP 0 Q M1
+sr::gate XBP 1 CLRB M0
+sr::strap QB [expr {$x + 2.0}] {L1 M3 U0}
+
+# Q = NAND(SETB, QB)
+set x [expr {$x + 4.39}]
+sr::device XQN n 0.3 2 $x
+sr::device XQP p 0.3 2 [expr {$x - 0.31}]
+sr::columns XQN {Q:L1 - VSS}
+sr::columns XQP {Q:U0 VDDG Q:U0}
+sr::line [sr::gatex XQN 0] SETB M5
+sr::line [sr::gatex XQN 1] QB M3
+sr::strap Q [expr {$x + 1.48}] {L1 M1 U0}
+
+# RD = NAND(SETB, QB), a copy of Q
+set x [expr {$x + 1.95}]
+sr::device XDN n 2.4 2 $x
+sr::device XDP2 p 0.5 1 [expr {$x - 0.31}]
+sr::device XDP1 p 2 1 [expr {$x + 1.12}]
+sr::columns XDN {RD:L0 - VSS}
+sr::columns XDP2 {RD:U1 VDDG}
+sr::columns XDP1 {RD:U1 VDDG}
+sr::line [sr::gatex XDN 0] QB M3
+sr::gate XDN 1 SETB M5
+sr::gate XDP1 0 SETB M5
+sr::strap RD [expr {$x + 2.40}] {L0 U1}
+
+set xt [expr {$x + 2.91}]
+sr::taps $xt
+set right [expr {$xt + 0.9}]
+
+# N-well over the PMOS row and its taps
+kusl::rect nwell 0.29 [expr {$::sr::ypg - 0.01}] $right [expr {$::sr::ypg + 2.61}]
+
+# Ports: supply rails across the cell, OUTP and OUTN at the left edge, CLR and RUN at the bottom, RD at the right
+sr::reach RD $right $trk(U1) $right
+sr::bars
+kusl::pin VSS metal2 0 -1.0 $right -0.5
+kusl::pin VDDG metal2 0 $::sr::rail $right [expr {$::sr::rail + 0.5}]
+kusl::pin OUTP metal2 0 $trk(M2) 0.6 [expr {$trk(M2) + 0.26}] input
+kusl::pin OUTN metal2 0 $trk(M3) 0.6 [expr {$trk(M3) + 0.26}] input
+kusl::pin CLR metal1 8.05 -1.05 8.31 -0.5 input
+kusl::pin RUN metal1 $xrun -1.05 [expr {$xrun + 0.26}] -0.5 output
+kusl::pin RD metal2 [expr {$right - 0.6}] $trk(U1) [expr {$right + 0.05}] [expr {$trk(U1) + 0.26}] output
+
+puts "kusl_sr: right edge $right"
 save $cell
 writeall force
 gds write $cell.gds

@@ -209,3 +209,16 @@ run of 3bf469c, 2026-12-23). A bench error at such a point made those faults cou
 and was taken back. Fix: the bench prints the source current at both balance points as
 read_state_ua, held to at least 20 uA by row loop_gain_read_state (39.1-39.3 uA at tt, signoff sim
 frontend, 2026-12-23). Still open: a balance point that cannot settle decided.
+
+**SR latch leaf: 0.85 ns from the StrongARM's output to RD at ss_cold, against 0.21 ns on the
+schematic.** latch bench on the extracted leaves. The leaf's three groups ran their straps 15 um
+high on a 0.5 um pitch, and long bars of SETB, RSTB and CLRB lay side by side: 29.9 fF on SETB,
+31.6 on RSTB (11.2 of it to each other), 17.3 on QB. Fix: one row pair with the NMOS gate pads
+facing the PMOS gate pads (the PMOS drawn with its pads below), so a gate input is one vertical
+line across a channel of gate tracks; each bar only as long as its vias; drains meet on one strap
+per gate; sources straight to the rails; SETB and RSTB two tracks apart. The set and reset gates
+are one drawing shifted, every bar over them spans both, and a VDDG line stands beside each gate's
+OUTP or OUTN line, so OUTP and OUTN carry 3.55 fF each. 316 um2; SETB 11.4 fF, RSTB 8.2, QB 7.3,
+CLRB 10.5; 0.65 ns at ss_cold, 0.30 ns at tt (signoff sim latch, 2026-12-23). Still over: the
+0.45 ns budget at ss_cold, and 6 fF on SETB, RSTB, Q and QB, which run the cell's length to the
+DONE gate, the latch and the RD driver.
