@@ -5,8 +5,39 @@ set cell kusl_core
 drc off
 load $cell -force
 
-# Place a leaf with its own origin at x y
-proc place {name leaf x y} {
+# Floorplan along the read path. Bottom row: timing, StrongARM, SR latch, abutting, so FIRE_B and
+# the latch outputs cross only the gaps between them. Middle row: current source, converter over the
+# StrongARM, reference legs. Top row: address drivers and the trees, whose DEC and REF drop straight
+# onto the converter. Leaf origins, um.
+set origin [dict create \
+    kusl_timing {0.3 0.5} kusl_sa {26.8 0.5} kusl_sr {42.4 1.5} \
+    kusl_isrc {7.63 19.55} kusl_conv {36.3 20.5} kusl_ref {46.6 18.6} \
+    kusl_tree {17.95 43.1} kusl_adrv {0.16 43.1}]
+
+# Leaf pins used here: Metal2 label centres in leaf coordinates (Metal3 where a leaf says so)
+set pins [dict create \
+    kusl_timing {CLK {0.3 12.53} CLR {25.0 14.98} EN_B {14.7 17.35} FIRE_B {25.15 16.65} RST {14.15 17.35}
+                 RUN {12.65 0.15} SLEEP {18.15 17.35} VBP {15.25 17.35}} \
+    kusl_sa {FIRE_B {0.2 16.11} INN {8.12 14.38} INP {6.48 15.0} OUTN {14.4 4.33} OUTP {14.4 4.95}} \
+    kusl_sr {CLR {8.18 -0.775} OUTN {0.3 5.53} OUTP {0.3 5.03} RD {23.375 11.23} RUN {13.2 -0.775}} \
+    kusl_isrc {EN_B {20.0 15.13} IBIAS {-6.23 11.27} SLEEP {20.0 21.13} TAIL {20.0 8.43} VBP {20.0 14.13}} \
+    kusl_conv {DEC {-2.11 11.3} REF {-0.47 11.3} RST {-6.8 1.33} TAIL {8.08 11.33}} \
+    kusl_ref {DEC {0.65 1.17} RB {8.75 16.85} RT {5.15 16.85} SCR_AP {11.63 14.73} SCR_P {12.455 14.73} SL {1.37 16.85}} \
+    kusl_tree {DEC {16.24 1.85} REF {17.88 1.85} RT {31.58 16.39}} \
+    kusl_adrv {}]
+
+# A pin's place in the core
+proc at {leaf net} {
+    lassign [dict get $::origin $leaf] x0 y0
+    lassign [dict get $::pins $leaf $net] x y
+    return [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
+}
+proc ax {leaf net} { return [lindex [at $leaf $net] 0] }
+proc ay {leaf net} { return [lindex [at $leaf $net] 1] }
+
+# Place a leaf at its origin
+proc place {name leaf} {
+    lassign [dict get $::origin $leaf] x y
     getcell $leaf child 0 0 parent $x $y
     identify $name
     select clear
@@ -22,30 +53,18 @@ proc m3h {y x1 x2 {w 0.3}} {
 proc m4 {y x1 x2 {w 0.3}} {
     kusl::rect metal4 [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
 }
+proc m4v {x y1 y2 {w 0.3}} {
+    kusl::rect metal4 [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
+}
 proc cut {layer x y {w 0.3} {h 0.3}} {
     kusl::rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
 }
 
-# A pin reached from above: via2 onto the leaf's Metal2, and via3 when Metal4 arrives
+# A Metal2 pin reached from above: via2, and via3 when Metal4 arrives
 proc drop {x y {up 3} {w 0.3}} {
     cut via2 $x $y $w 0.26
     if {$up == 4} { cut via3 $x $y 0.4 0.4 }
 }
-
-# Route from pin a to pin b: Metal3 up or down at xa to y, Metal4 across to xb, Metal3 to b
-proc route {xa ya y xb yb} {
-    drop $xa $ya
-    drop $xb $yb
-    m3 $xa $ya $y
-    cut via3 $xa $y
-    m4 $y $xa $xb
-    cut via3 $xb $y
-    m3 $xb $y $yb
-}
-
-# Pins of the timing block that move with its devices, at the block's place below
-set sleep_x 49.53
-set clr_x 47.53
 
 # Leaves, read from their own GDS so that every layer stays as drawn and checked
 gds readonly true
@@ -54,149 +73,173 @@ foreach leaf {kusl_timing kusl_isrc kusl_conv kusl_sa kusl_sr kusl_adrv kusl_tre
     gds read $leaf.gds
 }
 load $cell
-place xtiming kusl_timing 1.0 1.2
-place xisrc kusl_isrc 6.7 28.3
-place xconv kusl_conv 36.14 37.0
-place xsa kusl_sa 48.5 28.3
-place xsr kusl_sr 66.3 28.3
-place xadrv kusl_adrv 0.0 51.5
-place xtree kusl_tree 17.79 56.0
-place xref kusl_ref 55.5 56.0
-
-# DEC and REF: straight down from the trees to the converter, 1.64 um apart, then across to the
-# StrongARM and to the reference's copy leg, between two grounded Metal4 shields
-m3 34.03 57.85 48.2 0.26
-drop 34.03 57.85
-drop 34.03 48.3 3 0.26
-m3 35.67 57.85 48.2 0.26
-drop 35.67 57.85
-drop 35.67 48.3 3 0.26
-cut via3 34.03 51.0
-m4 51.0 34.03 56.3
-cut via3 53.7 51.0
-m3 53.7 51.0 50.13
-drop 53.7 50.13
-cut via3 56.3 51.0
-m3 56.3 51.0 57.17
-drop 56.3 57.17
-cut via3 35.67 52.2
-m4 52.2 35.67 55.7
-cut via3 55.7 52.2
-m3 55.7 52.2 50.63
-drop 55.7 50.63
-foreach y {50.0 53.2} {
-    m4 $y 33.5 59.3
-    cut via3 37.6 $y
-    cut via3 59.3 $y
+foreach {name leaf} {xtiming kusl_timing xsa kusl_sa xsr kusl_sr xisrc kusl_isrc xconv kusl_conv
+                     xref kusl_ref xtree kusl_tree xadrv kusl_adrv} {
+    place $name $leaf
 }
 
-# Current source to converter, clock-derived controls down to the timing block
-drop 26.7 36.73 4
-m4 36.73 26.7 44.22
-cut via3 44.22 36.73
-m3 44.22 36.73 48.33
-drop 44.22 48.33
-drop 26.7 43.43 4
-m4 43.43 26.7 3.3
-cut via3 3.3 43.43
-m3 3.3 43.43 22.93
-drop 3.3 22.93
-drop 26.7 49.43 4
-m4 49.43 26.7 28.0
-cut via3 28.0 49.43
-m3 28.0 49.43 10.53
-cut via3 28.0 10.53
-m4 10.53 28.0 $sleep_x
-drop $sleep_x 10.53 4
-drop 26.7 42.43 4
-m4 42.43 26.7 25.4
-cut via3 25.4 42.43
-m3 25.4 42.43 20.13
-drop 25.4 20.13
-drop 29.34 38.33
-m3 29.34 38.33 26.3
-cut via3 29.34 26.3
-m4 26.3 29.34 12.8
-cut via3 12.8 26.3
-m3 12.8 26.3 22.43
-drop 12.8 22.43
+# DEC and REF: straight down from the trees to the converter, on over it, and a short step onto the
+# StrongARM's inputs, which sit 0.91 um further left; DEC also reaches the reference's copy leg
+set dec_x [ax kusl_tree DEC]
+set ref_x [ax kusl_tree REF]
+set step_dec 17.2
+set step_ref 16.6
+drop $dec_x [ay kusl_tree DEC]
+drop $ref_x [ay kusl_tree REF]
+drop [ax kusl_conv DEC] [ay kusl_conv DEC] 3 0.26
+drop [ax kusl_conv REF] [ay kusl_conv REF] 3 0.26
+m3 $dec_x [ay kusl_tree DEC] $step_dec 0.26
+m3 $ref_x [ay kusl_tree REF] $step_ref 0.26
+foreach {net y} [list INP $step_dec INN $step_ref] {
+    set x [expr {$net eq "INP" ? $dec_x : $ref_x}]
+    cut via3 $x $y
+    m4 $y $x [ax kusl_sa $net]
+    cut via3 [ax kusl_sa $net] $y
+    m3 [ax kusl_sa $net] $y [expr {[ay kusl_sa $net] - 0.1}]
+    drop [ax kusl_sa $net] [ay kusl_sa $net]
+}
+set branch_y [ay kusl_ref DEC]
+cut via3 $dec_x $branch_y
+m4 $branch_y $dec_x [ax kusl_ref DEC]
+drop [ax kusl_ref DEC] $branch_y 4
 
-# FIRE_B from the timing block up over the StrongARM's left edge
-drop 27.9 3.83 4
-m4 3.83 27.9 46.9
-cut via3 46.9 3.83
-m3 46.9 3.83 48.63
-m3h 48.63 46.9 46.4
-drop 46.4 48.63
-kusl::pin FIRE_B metal3 46.75 20.0 47.05 20.6 output
+# TAIL from the current source over the converter's top to its pin
+set tail_y 33.0
+drop [ax kusl_isrc TAIL] [ay kusl_isrc TAIL]
+m3 [ax kusl_isrc TAIL] [ay kusl_isrc TAIL] $tail_y
+cut via3 [ax kusl_isrc TAIL] $tail_y
+m4 $tail_y [ax kusl_isrc TAIL] [ax kusl_conv TAIL]
+cut via3 [ax kusl_conv TAIL] $tail_y
+m3 [ax kusl_conv TAIL] $tail_y [ay kusl_conv TAIL]
+drop [ax kusl_conv TAIL] [ay kusl_conv TAIL]
 
-# StrongARM outputs and the power-up clear into the SR latch, both outputs down, across and up
-# over nearly equal lengths
-drop 64.7 34.13
-m3 64.7 34.13 31.9
-cut via3 64.7 31.9
-m4 31.9 64.7 68.1
-cut via3 68.1 31.9
-m3 68.1 31.9 36.83
-drop 68.1 36.83
-drop 64.0 34.63
-m3 64.0 34.63 32.5
-cut via3 64.0 32.5
-m4 32.5 64.0 68.65
-cut via3 68.65 32.5
-m3 68.65 32.5 37.33
-drop 68.65 37.33
-drop $clr_x 1.83 4
-m4 1.83 $clr_x 67.2
-cut via3 67.2 1.83
-m3 67.2 1.83 35.33
-drop 67.2 35.33
+# Bias, source switch and sleep: from the current source's pins on Metal4, down onto the timing
+# block's Metal3 pins over the current source. VBP comes down 1.9 um away from EN_B and steps
+# across just above the timing block, to keep the two lines from coupling.
+set vbp_x 17.15
+set vbp_step 19.0
+foreach {net x} [list VBP $vbp_x EN_B [ax kusl_timing EN_B] SLEEP [ax kusl_timing SLEEP]] {
+    drop [ax kusl_isrc $net] [ay kusl_isrc $net] 4
+    m4 [ay kusl_isrc $net] [ax kusl_isrc $net] $x
+    cut via3 $x [ay kusl_isrc $net]
+    if {$x != [ax kusl_timing $net]} {
+        m3 $x [ay kusl_isrc $net] $vbp_step
+        cut via3 $x $vbp_step
+        m4 $vbp_step $x [ax kusl_timing $net]
+        cut via3 [ax kusl_timing $net] $vbp_step
+        m3 [ax kusl_timing $net] $vbp_step [ay kusl_timing $net]
+    } else {
+        m3 $x [ay kusl_isrc $net] [ay kusl_timing $net]
+    }
+}
 
-# RUN from the SR latch down its right side and along the bottom edge to the timing block's EN_B gate
-drop 94.35 29.43
-m3 94.35 29.43 1.2
-cut via3 94.35 1.2
-m4 1.2 94.35 3.63
-cut via3 3.63 1.2
-m3 3.63 1.2 10.03
-drop 3.63 10.03
+# Converter reset: up from the timing block, under the current source, to the converter's pin
+set rst_y 18.4
+m3 [ax kusl_timing RST] [ay kusl_timing RST] $rst_y
+cut via3 [ax kusl_timing RST] $rst_y
+m4 $rst_y [ax kusl_timing RST] [ax kusl_conv RST]
+cut via3 [ax kusl_conv RST] $rst_y
+m3 [ax kusl_conv RST] $rst_y [ay kusl_conv RST]
+drop [ax kusl_conv RST] [ay kusl_conv RST]
 
-# Select lines: address drivers to the tree, one Metal3 column each
-set column 12.6
+# FIRE_B across the gap to the StrongARM's tail
+lassign [at kusl_timing FIRE_B] fx fy
+lassign [at kusl_sa FIRE_B] sx sy
+m3h $fy $fx $sx
+m3 $sx $fy $sy
+drop $sx $sy
+kusl::pin FIRE_B metal3 [expr {$sx - 0.15}] [expr {$sy + 0.6}] [expr {$sx + 0.15}] [expr {$sy + 1.2}] output
+
+# StrongARM outputs into the SR latch, whose inputs sit the other way up: OUTP on Metal2 in the gap
+# between the leaves, OUTN around it on Metal3, so the two cross once at the SR latch's pin
+lassign [at kusl_sa OUTP] ax1 ay1
+lassign [at kusl_sr OUTP] bx1 by1
+set gap [expr {([lindex [dict get $origin kusl_sr] 0] + [lindex [dict get $origin kusl_sa] 0] + 14.6) / 2}]
+kusl::rect metal2 $ax1 [expr {$ay1 - 0.13}] [expr {$gap + 0.13}] [expr {$ay1 + 0.13}]
+kusl::rect metal2 [expr {$gap - 0.13}] [expr {$ay1 - 0.13}] [expr {$gap + 0.13}] [expr {$by1 + 0.13}]
+kusl::rect metal2 [expr {$gap - 0.13}] [expr {$by1 - 0.13}] $bx1 [expr {$by1 + 0.13}]
+lassign [at kusl_sa OUTN] ax2 ay2
+lassign [at kusl_sr OUTN] bx2 by2
+drop $ax2 $ay2
+m3h $ay2 $ax2 $bx2
+m3 $bx2 $ay2 $by2
+drop $bx2 $by2
+
+# Power-up clear and RUN between the timing block and the SR latch, on Metal4 below the bottom row;
+# the SR latch takes both on Metal1 from below
+set clr_x 26.2
+set clr_y -0.6
+set run_y -2.2
+proc stack {x y} {
+    cut via3 $x $y
+    cut via2 $x $y 0.3 0.26
+    cut metal3 $x $y 0.4 0.4
+    cut metal2 $x $y 0.4 0.4
+    kusl::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    cut metal1 $x $y 0.26 0.46
+}
+lassign [at kusl_timing CLR] cx1 cy1
+set cx1 [expr {$cx1 + 0.15}]
+drop $cx1 $cy1
+m3h $cy1 $cx1 $clr_x
+m3 $clr_x $cy1 $clr_y
+cut via3 $clr_x $clr_y
+lassign [at kusl_sr CLR] cx2 cy2
+m4 $clr_y $clr_x $cx2
+stack $cx2 $clr_y
+kusl::rect metal1 [expr {$cx2 - 0.13}] [expr {$clr_y - 0.13}] [expr {$cx2 + 0.13}] $cy2
+lassign [at kusl_timing RUN] rx1 ry1
+lassign [at kusl_sr RUN] rx2 ry2
+m3 $rx1 $ry1 $run_y
+cut via3 $rx1 $run_y
+m4 $run_y $rx1 $rx2
+stack $rx2 $run_y
+kusl::rect metal1 [expr {$rx2 - 0.13}] [expr {$run_y - 0.13}] [expr {$rx2 + 0.13}] $ry2
+
+# Select lines: address drivers to the tree, one Metal3 column each, in an order whose Metal4 stubs
+# never meet
+set column [expr {[lindex [dict get $origin kusl_adrv] 0] + 12.6}]
+set adrv_y [lindex [dict get $origin kusl_adrv] 1]
+set tree_y [lindex [dict get $origin kusl_tree] 1]
+set adrv_x [expr {[lindex [dict get $origin kusl_adrv] 0] + 11.77}]
+set tree_x [expr {[lindex [dict get $origin kusl_tree] 0] + 0.25}]
 foreach {net ya yt} {
-    SELB3 52.55 59.84  SELB2 53.35 63.57  SEL3 54.15 60.64  SEL2 54.95 64.37
-    SEL1 55.75 68.1  SEL0 56.55 71.83  SELB1 57.35 67.3  SELB0 58.15 71.03
+    SELB2 1.85 7.57  SEL2 3.45 8.37  SEL1 4.25 12.1  SELB3 1.05 3.84
+    SEL0 5.05 15.83  SEL3 2.65 4.64  SELB1 5.85 11.3  SELB0 6.65 15.03
 } {
-    drop 11.77 $ya 4
-    m4 $ya 11.77 $column
+    set ya [expr {$adrv_y + $ya}]
+    set yt [expr {$tree_y + $yt}]
+    drop $adrv_x $ya 4
+    m4 $ya $adrv_x $column
     cut via3 $column $ya
     m3 $column $ya $yt
     cut via3 $column $yt
-    m4 $yt $column 18.04
-    drop 18.04 $yt 4
-    kusl::pin $net metal3 [expr {$column - 0.15}] [expr {($ya + $yt) / 2}] [expr {$column + 0.15}] [expr {($ya + $yt) / 2 + 0.6}]
+    m4 $yt $column $tree_x
+    drop $tree_x $yt 4
+    kusl::pin $net metal3 [expr {$column - 0.15}] [expr {($ya + $yt) / 2 - 0.3}] [expr {$column + 0.15}] [expr {($ya + $yt) / 2 + 0.3}]
     set column [expr {$column + 0.6}]
 }
 
-# Junction landing pads on Metal5
+# Junction landing pads on Metal5; the reference's RT joins the dummy tree's on Metal5 too
 proc pad {net x y} {
     cut via2 $x $y 0.3 0.26
     cut via3 $x $y 0.4 0.4
     cut via4 $x $y 0.4 0.4
     kusl::pin $net metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
 }
+lassign [dict get $origin kusl_tree] tx ty
 for {set i 0} {$i < 16} {incr i} {
-    pad BL$i [expr {19.45 + 1.87 * $i}] 72.39
+    pad BL$i [expr {$tx + 1.66 + 1.87 * $i}] [expr {$ty + 16.39}]
 }
-pad RT 49.37 72.39
-pad SL 56.87 72.85
-pad RB 64.25 72.85
-m3 49.37 72.39 74.0
-cut via3 49.37 74.0
-m4 74.0 49.37 60.65
-cut via3 60.65 74.0
-m3 60.65 74.0 72.85
-drop 60.65 72.85
+pad RT [ax kusl_tree RT] [ay kusl_tree RT]
+pad SL [ax kusl_ref SL] [ay kusl_ref SL]
+pad RB [ax kusl_ref RB] [ay kusl_ref RB]
+lassign [at kusl_ref RT] qx qy
+cut via2 $qx $qy 0.3 0.26
+cut via3 $qx $qy 0.4 0.4
+cut via4 $qx $qy 0.4 0.4
+kusl::rect metal5 [expr {$qx - 0.2}] [expr {$qy - 0.2}] [expr {$qx + 0.2}] [expr {[ay kusl_tree RT] + 0.2}]
+kusl::rect metal5 [expr {min($qx, [ax kusl_tree RT]) - 0.2}] [expr {[ay kusl_tree RT] - 0.2}] [expr {max($qx, [ax kusl_tree RT]) + 0.2}] [expr {[ay kusl_tree RT] + 0.2}]
 
 # Supply straps on Metal3 across the leaves' rails
 proc strap {net x ys {w 0.8}} {
@@ -206,41 +249,49 @@ proc strap {net x ys {w 0.8}} {
         cut via2 $x $y [expr {$w - 0.2}] 0.26
     }
 }
-strap VSS 9.0 {0.45 27.55 51.75}
-strap VDDG 10.2 {25.55 35.73 59.05}
-strap VSS 37.6 {0.45 35.23 56.25}
-strap VDDG 41.5 {25.55 49.11 57.05}
-strap VSS 59.3 {27.55 56.3 72.0} 0.5
-kusl::rect metal2 65.4 27.3 66.3 27.8
-cut via2 65.3 51.55 0.3 0.26
-m3 65.3 51.55 47.95
-m3h 47.95 65.3 66.5
-cut via2 66.5 47.95 0.3 0.26
-strap VDDG 57.1 {25.55 51.55 69.4} 0.5
+# the bottom row's VSS rails line up; join them across the gaps
+kusl::rect metal2 25.5 0.5 26.9 1.0
+kusl::rect metal2 41.3 0.5 42.5 1.0
+strap VSS 5.0 {0.75 18.8 43.35}
+strap VDDG 6.3 {17.75 26.98 50.65}
+strap VSS 37.6 {0.75 18.73 43.35}
+strap VDDG 39.0 {17.28 32.62 44.15}
+strap VDDG 20.0 {26.98 44.15}
+strap VDDG 50.0 {32.0 44.15}
+strap VSS 57.0 {0.75 18.9 34.6}
+strap VDDG 61.0 {13.55 32.0}
 
 # Ports of the core that no pad above names
-kusl::pin VSS metal3 8.6 2.0 9.4 2.6
-kusl::pin VDDG metal3 9.8 26.0 10.6 26.6
-drop 1.5 23.43
-kusl::pin CLK metal3 1.3 23.23 1.7 23.63 input
-drop 0.47 39.57
-kusl::pin IBIAS metal3 0.27 39.37 0.67 39.77
-cut via2 5.0 50.55 0.6 0.4
-cut via2 6.0 50.55 0.6 0.4
-kusl::pin VDD metal3 4.5 50.25 6.5 50.85
-kusl::pin SLEEP metal3 27.85 30.0 28.15 30.6 input
-foreach {net y} {A3 54.15 A2 54.95 A1 55.75 A0 56.55} {
-    drop 0.25 $y
-    kusl::pin $net metal3 0.05 [expr {$y - 0.2}] 0.45 [expr {$y + 0.2}] input
+kusl::pin VSS metal3 4.6 2.0 5.4 2.6
+kusl::pin VDDG metal3 5.9 20.0 6.7 20.6
+lassign [at kusl_timing CLK] kx ky
+drop $kx $ky
+kusl::pin CLK metal3 [expr {$kx - 0.2}] [expr {$ky - 0.2}] [expr {$kx + 0.2}] [expr {$ky + 0.2}] input
+lassign [at kusl_isrc IBIAS] ix iy
+drop $ix $iy
+kusl::pin IBIAS metal3 [expr {$ix - 0.2}] [expr {$iy - 0.2}] [expr {$ix + 0.2}] [expr {$iy + 0.2}]
+set vdd_y [expr {[lindex [dict get $origin kusl_isrc] 1] + 22.25}]
+cut via2 10.0 $vdd_y 0.6 0.4
+cut via2 11.0 $vdd_y 0.6 0.4
+kusl::pin VDD metal3 9.5 [expr {$vdd_y - 0.3}] 11.5 [expr {$vdd_y + 0.3}]
+set sy [ay kusl_isrc SLEEP]
+kusl::pin SLEEP metal3 [expr {[ax kusl_timing SLEEP] - 0.15}] [expr {$sy - 2.0}] [expr {[ax kusl_timing SLEEP] + 0.15}] [expr {$sy - 1.4}] input
+foreach {net y} {A3 2.65 A2 3.45 A1 4.25 A0 5.05} {
+    set y [expr {$adrv_y + $y}]
+    set x [expr {[lindex [dict get $origin kusl_adrv] 0] + 0.25}]
+    drop $x $y
+    kusl::pin $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] input
 }
-foreach {net x} {SCR_AP 67.13 SCR_P 67.955} {
-    drop $x 70.73
-    kusl::pin $net metal3 [expr {$x - 0.2}] 70.53 [expr {$x + 0.2}] 70.93 input
+foreach net {SCR_AP SCR_P} {
+    lassign [at kusl_ref $net] x y
+    drop $x $y
+    kusl::pin $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] input
 }
-drop 81.97 29.93
-kusl::pin RD metal3 81.77 29.73 82.17 30.13 output
-kusl::pin DEC metal3 33.9 54.0 34.16 54.6
-kusl::pin REF metal3 35.54 54.0 35.8 54.6
+lassign [at kusl_sr RD] x y
+drop $x $y
+kusl::pin RD metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] output
+kusl::pin DEC metal3 [expr {$dec_x - 0.13}] 36.0 [expr {$dec_x + 0.13}] 36.6
+kusl::pin REF metal3 [expr {$ref_x - 0.13}] 36.0 [expr {$ref_x + 0.13}] 36.6
 
 save $cell
 writeall force
