@@ -11,8 +11,8 @@ load $cell -force
 # onto the converter. Leaf origins, um.
 set origin [dict create \
     kusl_timing {0.3 0.5} kusl_sa {26.8 0.5} kusl_sr {42.4 1.5} \
-    kusl_isrc {7.63 19.55} kusl_conv {36.3 20.5} kusl_ref {46.6 18.6} \
-    kusl_tree {17.95 43.1} kusl_adrv {0.16 43.1}]
+    kusl_isrc {7.63 19.35} kusl_conv {36.3 20.5} kusl_ref {46.6 18.6} \
+    kusl_tree {17.95 42.8} kusl_adrv {0.3 42.8}]
 
 # Leaf pins used here: Metal2 label centres in leaf coordinates (Metal3 where a leaf says so)
 set pins [dict create \
@@ -104,7 +104,7 @@ m4 $branch_y $dec_x [ax kusl_ref DEC]
 drop [ax kusl_ref DEC] $branch_y 4
 
 # TAIL from the current source over the converter's top to its pin
-set tail_y 33.0
+set tail_y 32.8
 drop [ax kusl_isrc TAIL] [ay kusl_isrc TAIL]
 m3 [ax kusl_isrc TAIL] [ay kusl_isrc TAIL] $tail_y
 cut via3 [ax kusl_isrc TAIL] $tail_y
@@ -165,11 +165,11 @@ m3h $ay2 $ax2 $bx2
 m3 $bx2 $ay2 $by2
 drop $bx2 $by2
 
-# Power-up clear and RUN between the timing block and the SR latch, on Metal4 below the bottom row;
-# the SR latch takes both on Metal1 from below
+# Power-up clear (Metal4) and RUN (Metal2) between the timing block and the SR latch, below the bottom
+# row, a layer apart to keep them from coupling; the SR latch takes both on Metal1 from below
 set clr_x 26.2
-set clr_y -0.6
-set run_y -2.2
+set clr_y -0.3
+set run_y -0.85
 proc stack {x y} {
     cut via3 $x $y
     cut via2 $x $y 0.3 0.26
@@ -191,9 +191,13 @@ kusl::rect metal1 [expr {$cx2 - 0.13}] [expr {$clr_y - 0.13}] [expr {$cx2 + 0.13
 lassign [at kusl_timing RUN] rx1 ry1
 lassign [at kusl_sr RUN] rx2 ry2
 m3 $rx1 $ry1 $run_y
-cut via3 $rx1 $run_y
-m4 $run_y $rx1 $rx2
-stack $rx2 $run_y
+cut via2 $rx1 $run_y 0.3 0.26
+cut metal3 $rx1 $run_y 0.4 0.4
+cut metal2 $rx1 $run_y 0.4 0.4
+kusl::rect metal2 $rx1 [expr {$run_y - 0.13}] $rx2 [expr {$run_y + 0.13}]
+cut metal2 $rx2 $run_y 0.4 0.4
+kusl::rect via1 [expr {$rx2 - 0.13}] [expr {$run_y - 0.13}] [expr {$rx2 + 0.13}] [expr {$run_y + 0.13}]
+cut metal1 $rx2 $run_y 0.26 0.46
 kusl::rect metal1 [expr {$rx2 - 0.13}] [expr {$run_y - 0.13}] [expr {$rx2 + 0.13}] $ry2
 
 # Select lines: address drivers to the tree, one Metal3 column each, in an order whose Metal4 stubs
@@ -220,12 +224,13 @@ foreach {net ya yt} {
     set column [expr {$column + 0.6}]
 }
 
-# Junction landing pads on Metal5; the reference's RT joins the dummy tree's on Metal5 too
+# Junction landing pads on Metal5, 1 um square, set low on their via stacks to stay inside the tree's
+# outline; the reference's RT joins the dummy tree's on Metal5 too
 proc pad {net x y} {
     cut via2 $x $y 0.3 0.26
     cut via3 $x $y 0.4 0.4
     cut via4 $x $y 0.4 0.4
-    kusl::pin $net metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    kusl::pin $net metal5 [expr {$x - 0.5}] [expr {$y - 0.7}] [expr {$x + 0.5}] [expr {$y + 0.3}]
 }
 lassign [dict get $origin kusl_tree] tx ty
 for {set i 0} {$i < 16} {incr i} {
@@ -252,14 +257,17 @@ proc strap {net x ys {w 0.8}} {
 # the bottom row's VSS rails line up; join them across the gaps
 kusl::rect metal2 25.5 0.5 26.9 1.0
 kusl::rect metal2 41.3 0.5 42.5 1.0
-strap VSS 5.0 {0.75 18.8 43.35}
-strap VDDG 6.3 {17.75 26.98 50.65}
-strap VSS 37.6 {0.75 18.73 43.35}
-strap VDDG 39.0 {17.28 32.62 44.15}
-strap VDDG 20.0 {26.98 44.15}
-strap VDDG 50.0 {32.0 44.15}
-strap VSS 57.0 {0.75 18.9 34.6}
-strap VDDG 61.0 {13.55 32.0}
+# rails by leaf, as each draws them: VSS and VDDG heights above the leaf's origin
+proc rail {leaf y} { return [expr {[lindex [dict get $::origin $leaf] 1] + $y}] }
+set bottom_vss [rail kusl_sa 0.25]
+strap VSS 5.0 [list $bottom_vss [rail kusl_isrc -0.75] [rail kusl_adrv 0.25]]
+strap VDDG 6.3 [list [rail kusl_timing 17.25] [rail kusl_isrc 7.43] [rail kusl_adrv 7.55]]
+strap VSS 37.6 [list $bottom_vss [rail kusl_conv -1.77] [rail kusl_tree 0.25]]
+strap VDDG 39.0 [list [rail kusl_sa 16.78] [rail kusl_conv 12.11] [rail kusl_tree 1.05]]
+strap VDDG 20.0 [list [rail kusl_isrc 7.43] [rail kusl_tree 1.05]]
+strap VDDG 50.0 [list [rail kusl_ref 13.4] [rail kusl_tree 1.05]]
+strap VSS 57.0 [list $bottom_vss [rail kusl_ref 0.3] [rail kusl_ref 16.0]]
+strap VDDG 61.0 [list [rail kusl_sr 12.05] [rail kusl_ref 13.4]]
 
 # Ports of the core that no pad above names
 kusl::pin VSS metal3 4.6 2.0 5.4 2.6
