@@ -128,7 +128,8 @@ proc onebar {net y {extra {}}} {
 set rail_lo 0.0
 set yA_p 0.86
 set yA_n 1.48
-set yA_s 2.04
+# The VSS shield sits 0.26 from OUTN's bar, so OUTN's wire to the supplies matches OUTP's beside the rail.
+set yA_s 2.00
 set y_nmos 2.45
 set yB_s 3.65
 set yB_n 4.2
@@ -316,6 +317,9 @@ mrect via1 $s_fire $yD_f [expr {$s_fire + 0.26}] [expr {$yD_f + 0.26}]
 # Inner-node reset drains
 lassign $col(NRL,0) x1 y1 x2 y2
 mrect metal2 [expr {$s_xp - 0.05}] $yA_n [expr {$x2 + 0.05}] [expr {$yA_n + 0.26}] 1
+# XN's bar widened over the rail
+# Elsewhere XP carries more wire to the supplies and FIRE_B reaches INP more than INN, about 3 mV of threshold together.
+kusl::rect metal2 [mx [expr {$x2 + 0.05}]] 0.74 14.0 [expr {$yA_p + 0.26}]
 
 # Bars
 pairbar OUTP OUTN $yA_p $yA_n [list $s_outp]
@@ -323,7 +327,8 @@ kusl::rect metal2 0 $yB_p $width [expr {$yB_p + 0.26}]
 kusl::rect metal2 0 $yB_n $width [expr {$yB_n + 0.26}]
 pairbar OUTP OUTN $yC_op $yC_on [list $s_outp]
 pairbar XP XN $yC_p $yC_n [list $s_xp]
-onebar VDDG $yC_vlo
+# Both VDDG bars of the cross row reach the straps, as XP's and XN's bars do
+onebar VDDG $yC_vlo [list $s_vddg]
 onebar VSS $yA_s
 onebar VSS $yB_s
 onebar VDDG $yB_v
