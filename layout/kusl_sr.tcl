@@ -166,9 +166,9 @@ proc sr::taps {x} {
 foreach {side x in out mid} {set 0.6 OUTP SETB SX reset 4.1 OUTN RSTB RX} {
     set s [string toupper [string index $side 0]]
     set t [expr {$side eq "set" ? "M2" : "M3"}]
-    sr::device X${s}N n 1.2 1 $x
-    sr::device X${s}NC n 2.4 1 [expr {$x + 1.94}]
-    sr::device X${s}P p 2 2 [expr {$x - 0.31}]
+    sr::device X${s}N n 1.5 1 $x
+    sr::device X${s}NC n 2.8 1 [expr {$x + 1.94}]
+    sr::device X${s}P p 2.8 2 [expr {$x - 0.31}]
     sr::device X${s}PC p 0.3 1 [expr {$x + 1.63}]
     sr::columns X${s}N [list $out:L1 $mid:L0]
     sr::columns X${s}NC [list $mid:L0 VSS]
@@ -226,7 +226,7 @@ sr::strap RUN $xrun {L1 U0} -1.05
 # QB = NAND(Q, RSTB, CLRB); the stack runs from VSS up to QB
 set x 13.5
 sr::device XBN n 0.6 3 $x
-sr::device XBP1 p 1.5 2 [expr {$x + 0.2}]
+sr::device XBP1 p 2 2 [expr {$x + 0.2}]
 sr::device XBP p 0.3 2 [expr {$x + 2.14}]
 sr::columns XBN {VSS - - QB:L1}
 sr::columns XBP1 {VDDG QB:U0 VDDG}
@@ -251,7 +251,7 @@ sr::strap Q [expr {$x + 1.48}] {L1 M1 U0}
 
 # RD = NAND(SETB, QB), a copy of Q
 set x [expr {$x + 1.95}]
-sr::device XDN n 2.4 2 $x
+sr::device XDN n 2 2 $x
 sr::device XDP2 p 0.5 1 [expr {$x - 0.31}]
 sr::device XDP1 p 2 1 [expr {$x + 1.12}]
 sr::columns XDN {RD:L0 - VSS}
@@ -266,8 +266,13 @@ set xt [expr {$x + 2.91}]
 sr::taps $xt
 set right [expr {$xt + 0.9}]
 
-# N-well over the PMOS row and its taps
-kusl::rect nwell 0.29 [expr {$::sr::ypg - 0.01}] $right [expr {$::sr::ypg + 2.61}]
+# N-well over the PMOS row and its taps, 0.61 um over the widest PMOS
+set wp 2.0
+dict for {name dev} $::sr::devs {
+    lassign $dev type w
+    if {$type eq "p"} { set wp [expr {max($wp, $w)}] }
+}
+kusl::rect nwell 0.29 [expr {$::sr::ypg - 0.01}] $right [expr {$::sr::ypg + $wp + 0.61}]
 
 # Ports: supply rails across the cell, OUTP and OUTN at the left edge, CLR and RUN at the bottom, RD at the right
 sr::reach RD $right $trk(U1) $right

@@ -29,31 +29,31 @@ C {lab_pin.sym} 620 220 0 1 {name=l6 sig_type=std_logic lab=CLR}
 C {lab_pin.sym} 660 250 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 220 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {half the PMOS width, as in the other inverters} 730 260 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 220 0 0 {name=MSP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 220 0 0 {name=MSP l=0.13u w=5.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 250 2 0 {name=l9 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 1100 220 0 1 {name=l10 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1140 190 2 0 {name=l11 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1140 220 2 0 {name=l12 sig_type=std_logic lab=VDDG}
-T {strong pull-up lifts the threshold; sized with its NMOS for the drawn SETB line, about 25 fF} 1210 260 0 0 0.18 0.18 {layer=4}
+T {strong pull-up lifts the threshold; wide with its NMOS, as their own drive, more than the 11 fF of drawn SETB wire, sets the set edge} 1210 260 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 220 0 0 {name=MSPC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 250 2 0 {name=l13 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 1580 220 0 1 {name=l14 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 1620 190 2 0 {name=l15 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1620 220 2 0 {name=l16 sig_type=std_logic lab=VDDG}
 T {holds SETB high in clear, not timed} 1690 260 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 420 0 0 {name=MSN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 420 0 0 {name=MSN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 390 2 0 {name=l17 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 140 420 0 1 {name=l18 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 180 450 2 0 {name=l19 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 180 420 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {weak pull-down, threshold above the common-mode rise} 250 460 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 420 0 0 {name=MSNC l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 420 0 0 {name=MSNC l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 390 2 0 {name=l21 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 620 420 0 1 {name=l22 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 660 450 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 420 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {wide, so the set edge barely slows} 730 460 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 420 0 0 {name=MRP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 420 0 0 {name=MRP l=0.13u w=5.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 450 2 0 {name=l25 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1100 420 0 1 {name=l26 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1140 390 2 0 {name=l27 sig_type=std_logic lab=VDDG}
@@ -65,13 +65,13 @@ C {lab_pin.sym} 1580 420 0 1 {name=l30 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 1620 390 2 0 {name=l31 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1620 420 2 0 {name=l32 sig_type=std_logic lab=VDDG}
 T {same as the set side} 1690 460 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 620 0 0 {name=MRN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 620 0 0 {name=MRN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 590 2 0 {name=l33 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 140 620 0 1 {name=l34 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 180 650 2 0 {name=l35 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 180 620 2 0 {name=l36 sig_type=std_logic lab=VSS}
 T {same as the set side} 250 660 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 620 0 0 {name=MRNC l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 620 0 0 {name=MRNC l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 590 2 0 {name=l37 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 620 620 0 1 {name=l38 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 660 650 2 0 {name=l39 sig_type=std_logic lab=VSS}
@@ -101,12 +101,12 @@ C {lab_pin.sym} 620 820 0 1 {name=l54 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 660 850 2 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 820 2 0 {name=l56 sig_type=std_logic lab=VSS}
 T {two in series} 730 860 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 820 0 0 {name=MBP1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 820 0 0 {name=MBP1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 850 2 0 {name=l57 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1100 820 0 1 {name=l58 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1140 790 2 0 {name=l59 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1140 820 2 0 {name=l60 sig_type=std_logic lab=VDDG}
-T {reset edge drives QB up, timed; sized for the drawn QB, about 30 fF} 1210 860 0 0 0.18 0.18 {layer=4}
+T {reset edge drives QB up, timed; about 7 fF of drawn QB and the RD driver's gate} 1210 860 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 820 0 0 {name=MBP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 850 2 0 {name=l61 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1580 820 0 1 {name=l62 sig_type=std_logic lab=Q}
@@ -149,13 +149,13 @@ C {lab_pin.sym} 620 1220 0 1 {name=l86 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 660 1190 2 0 {name=l87 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 660 1220 2 0 {name=l88 sig_type=std_logic lab=VDDG}
 T {holds RD high, not timed} 730 1260 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1220 0 0 {name=MDN1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1220 0 0 {name=MDN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 1190 2 0 {name=l89 sig_type=std_logic lab=RD}
 C {lab_pin.sym} 1100 1220 0 1 {name=l90 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1140 1250 2 0 {name=l91 sig_type=std_logic lab=DX}
 C {lab_pin.sym} 1140 1220 2 0 {name=l92 sig_type=std_logic lab=VSS}
-T {reset edge into the flip-flop D pin and about 12 fF of drawn wire, two in series} 1210 1260 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1220 0 0 {name=MDN2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset edge into the flip-flop D pin and about 6 fF of drawn wire, two in series; narrow enough to keep gate off SETB} 1210 1260 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1220 0 0 {name=MDN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1190 2 0 {name=l93 sig_type=std_logic lab=DX}
 C {lab_pin.sym} 1580 1220 0 1 {name=l94 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 1620 1250 2 0 {name=l95 sig_type=std_logic lab=VSS}

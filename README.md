@@ -21,7 +21,7 @@ bit 1) with the oxide-thickness and radius spread of the specification (`spice/m
  REF ─ dummy tree (4 on, 4 off) ─ RT ─ 2 x (P||AP MTJ pair) ─ RB ─ series rppd leg || bypass NMOS ─ VSS
                                   RT ─ parallel rppd leg ─ NMOS (on in P-screen) ─ VSS; off copy on DEC
  DEC, REF ─► PMOS-input StrongARM (FIRE_B) ─► skewed inverters ─► SR latch ─► RD ─► sg13g2_dfrbpq_1 ─► Q
- CLK ─► kusl_timing: RST (precharge), EN_B (current source), FIRE (replica-timed), CLR (power-up clear)
+ CLK ─► kusl_timing: RST (precharge), EN_B (current source), FIRE_B (replica-timed), CLR (power-up clear)
  SR latch ─► RUN (falls once set or reset fires) ─► kusl_timing: EN_B up, current source off
 ```
 
@@ -158,17 +158,17 @@ inverter are the kit's cells, simulated from the kit's own layout, extracted.
 
 | bench | what it shows | rows |
 |---|---|---|
-| readall | the checkerboard and its complement in Gray order, after a lead-in, so that every read moves RD; a read counts only if the StrongARM decides right and RD crosses to that value within its own cycle | read_all_typical, read_all, read_delay, sensing_margin |
+| readall | the checkerboard and its complement in Gray order, after a lead-in, so that every read moves RD; a read counts only if the StrongARM decides right and RD crosses to that value within its own cycle; for the slowest read it prints each stage's time after the edge (EN_B falls, FIRE_B falls, the winning StrongARM output at VDD/2, SETB or RSTB falls, RD at 50%) and the least P margin, as figures with no row | read_all_typical, read_all, read_delay, sensing_margin |
 | addrmap | four tables, bit = A0, A1, A2 and A3, every value checked: a swapped or reversed address line fails | read_address_tables |
 | screen | 7 kOhm and 10 kOhm AP cells, 5 kOhm and 4 kOhm P cells, each read normally and in its screen mode | screen_* |
-| wake | the first edge stepped from 1 to 13 ns after release on a 0.5 ns grid; the first read of an AP and of a P cell must give what every read gives (the right decision, RD right within 2.5 ns of the edge, \|DEC - REF\| of 50 mV at FIRE), there and at the next two steps | wake_time |
+| wake | the first edge stepped from 1 to 13 ns after release on a 0.5 ns grid; the first read of an AP and of a P cell must give what every read gives (the right decision, RD right within 2.5 ns of the edge, \|DEC - REF\| of 50 mV at FIRE_B's fall), there and at the next two steps | wake_time |
 | energy | energy from VDD over the 32 reads of readall, bias included | energy_per_read |
 | standby | supply current asleep, averaged over the last 0.5 us of a 2 us transient | standby_current |
-| offset | the StrongARM alone, fed through 5 kOhm at the common mode that DEC and REF have at FIRE on a P read, loaded by kusl_sr and the flip-flop, offset found by bisection; 30 fixed-seed samples; the offset at 0.25 V is printed beside it | latch_offset_sigma, latch_offset_sigma_cm025 (stretch) |
+| offset | the StrongARM alone, fed through 5 kOhm at the common mode that DEC and REF have at FIRE_B's fall on a P read, loaded by kusl_sr and the flip-flop, offset found by bisection; 30 fixed-seed samples; the offset at 0.25 V is printed beside it | latch_offset_sigma, latch_offset_sigma_cm025 (stretch) |
 | latch | the StrongARM, SR latch and flip-flop at inputs of +-1, +-3 and +-10 mV: reads in which both set and reset pulse, or RD differs from the StrongARM's decision | latch_small_inputs, latch_small_inputs_mismatch |
 | decision | the drawn core with bench resistors: the cell resistance at which the decision flips, referred to DEC - REF by the margin per ohm of the same run; 30 fixed-seed samples | decision_offset_sigma |
-| frontend | the drawn core with MTJs: margins at FIRE, loop gain at the AP-screen balance point, C(REF) - C(DEC) from the 2x2 admittance at 500 MHz, and the source current at those two operating points | converter_loop_gain, reference_balance, loop_gain_read_state |
-| core | the drawn core alone (`signoff/kusl_core.toml`), junctions as bench resistors (10 kOhm, 4 kOhm, the reference as four junctions): margin at FIRE | core_margin |
+| frontend | the drawn core with MTJs: margins at FIRE_B's fall, loop gain at the AP-screen balance point, C(REF) - C(DEC) from the 2x2 admittance at 500 MHz, and the source current at those two operating points | converter_loop_gain, reference_balance, loop_gain_read_state |
+| core | the drawn core alone (`signoff/kusl_core.toml`), junctions as bench resistors (10 kOhm, 4 kOhm, the reference as four junctions): margin at FIRE_B's fall | core_margin |
 
 The read checks are in `benches/readout.py` and `benches/latchreads.py`, which the benches run on their
 waveforms, and the frontend bench's loop gain and capacitances are solved in `benches/smallsignal.py`
@@ -192,25 +192,30 @@ with the slow and fast Liberty corners and a 5% derate, and times each corner on
 
 ![kusl_core](doc/kusl_core.png)
 
-The core is 100.1 x 74.2 um (7419 um2; `make picture` draws `doc/kusl_core.png` from the built GDS with
+The core is 65.8 x 60.6 um (3,986 um2; `make picture` draws `doc/kusl_core.png` from the built GDS with
 `layout/picture.py`). Each leaf is a short Magic Tcl script in `layout/` that places the kit's own
 device generators and paints every wire; `layout/kusl_layout.tcl` holds the few procedures they share
 (a device, a finger row tied to bars of Metal2, a strap, a pin). `layout/kusl_core.tcl` reads the
-leaves' GDS, places them and routes the core on Metal3 and Metal4. `layout/extblock.py` adds the
-EXTBlock layer that Magic leaves out around the rppd resistors.
+leaves' GDS, places them from a table of origins and pins and routes the core on Metal3 and Metal4.
+`layout/extblock.py` adds the EXTBlock layer that Magic leaves out around the rppd resistors.
 
-| region | leaves |
+The floorplan follows the read path, so the nets that set the read's speed stay short:
+
+| row | leaves, left to right |
 |---|---|
-| top | address drivers, selection tree and dummy tree, reference legs; the junctions' landing pads on Metal5 above them |
-| middle | current source, converter below the trees' DEC and REF pins, StrongARM, SR latch |
-| bottom | timing block with the replica resistor and the power-up clear capacitors |
+| top | address drivers, selection tree and dummy tree; the junctions' landing pads on Metal5 along the tree's top edge |
+| middle | current source, converter directly under the trees' DEC and REF pins, reference legs (SL and RB pads on Metal5 at their top edge) |
+| bottom | timing block, StrongARM under the converter, SR latch with RD at the core's right edge, abutting so that FIRE_B and the StrongARM's outputs only cross the gaps between them |
 
-Matching: the StrongARM's input pair and its NMOS cross pair are drawn as mirrored single-finger halves
-A B B A between end dummies, its PMOS cross pair as four halves, and the converter's cross pair and diode
-loads as interdigitated rows with a dummy at each end. Every band of the StrongARM gives each output and
-inner node alike neighbours, and keeps FIRE_B away from them. The dummy tree repeats the real tree's top
-levels. DEC and REF run 1.64 um apart from the trees straight down to the converter and then to the
-StrongARM between two grounded Metal4 shields, away from CLK, FIRE_B and the select lines.
+CLR and RUN run under the bottom row, a layer apart. `make wirecap` prints the extracted wire
+capacitance of the read path's fast nets (`layout/wirecap.py`) against the floorplan's budgets.
+
+Matching: the StrongARM's input pair and both cross pairs are drawn common-centroid with end dummies,
+mirrored about the cell's middle, with every strap pair spanning the same heights and VSS or VDDG
+shield bars beside the output, inner-node and input bars; the converter's cross pair and diode loads
+are interdigitated rows with a dummy at each end; the SR latch's set and reset gates are one drawing
+shifted, so OUTP and OUTN see alike loads. The dummy tree repeats the real tree's top levels. DEC and
+REF run 1.64 um apart from the trees straight down over the converter to the StrongARM's inputs.
 `signoff run signoff/kusl_core.toml` checks DRC and LVS of every leaf and of the core, and runs the core
 bench on the extracted core at the five corners.
 

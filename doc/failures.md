@@ -210,6 +210,54 @@ and was taken back. Fix: the bench prints the source current at both balance poi
 read_state_ua, held to at least 20 uA by row loop_gain_read_state (39.1-39.3 uA at tt, signoff sim
 frontend, 2026-12-23). Still open: a balance point that cannot settle decided.
 
+## Third pass: the read path redrawn
+
+Figures in this section come from `signoff sim signoff/kusl.toml BENCH --corner C` runs of 2026-12-23 on
+the extracted core, and from `make wirecap` (layout/wirecap.py: the sum of the extracted wire capacitors on
+each net, capacitance only) on the core of the commit named.
+
+**Extraction doubled every stage of the read.** The leaves had been drawn as separate blocks and joined by
+long straps, and inside them the bars of the fast nets ran the leaves' whole width on a 0.5 um pitch, so the
+nets that set the speed crossed the core twice. Wire on the fast nets of the drawn core before the redraw
+(commit 671b5da):
+
+| net | wire fF | budget fF | largest neighbour |
+|---|---|---|---|
+| OUTP, OUTN | 50.3, 48.3 | 10 | XP, XN 12.2 |
+| StrongARM XP, XN, TAIL | 25.6, 25.1, 18.7 | 8 | OUTP, OUTN |
+| SETB, RSTB | 30.0, 31.6 | 6 | each other 11.2 |
+| latch Q, QB | 13.2, 17.3 | 6 | |
+| FIRE, CLR, CLRB | 23.4, 27.2, 28.5 | 10 | CLK 7.3 on FIRE |
+| FIRE_B, EN_B, RST | 34.4, 32.2, 29.5 | 15 | |
+| TRIPB, FIRED, REP | 18.6, 23.2, 12.5 | 8 | |
+| DEC, REF | 26.9, 24.1 | 20 | TAIL 9.5, 10.0 |
+
+Most of it was inside the leaves (the StrongARM alone carried 40 fF on OUTP, the timing block 23 fF on
+FIRE and 26 fF on RST). Fix: the core floorplanned along the read path, with the timing block, the
+StrongARM and the SR latch abutting in the bottom row, the converter over the StrongARM and the trees
+straight above it; the three fast leaves redrawn compactly by helpers in their own copies (timing 1,759 to
+444 um2, StrongARM 480 to 249 um2, SR latch 702 to 316 um2), the other leaves kept. Core 7,419 to
+4,050 um2. read_delay at ss_cold 3.67 to 2.23 ns (readall, first drawing of the redrawn core).
+
+**EN_B's bars ran across the current source.** Its strap stood at the leaf's left edge and its pin at the
+right, so both EN_B bars ran 23 um: 14.5 fF inside the leaf. Fix: the strap beside the pin, 4.5 fF.
+
+**FIRE came too early on the redrawn core.** The replica node lost 8 fF of wire, so FIRE_B fell 0.75 ns
+after the edge at tt and the P margin at FIRE_B dropped to 54.5 mV at fs_cold and 58.7 mV at tt. Fix: the
+replica mirror from 8 to 7 um (40 to 35 uA), which raises the trip's share of the replica's RC: FIRE_B
+1.29 ns after the edge at ss_cold, P margin 65.1 mV there and 59.4 mV at fs_cold, read_delay 2.32 ns at
+ss_cold. A gate capacitor on REP would have done the same, but the drawn row had no room for it.
+
+**The first core drawing left three VDDG islands.** The leaves' VDDG rails lie at different heights, and
+the straps joined the timing block, current source and address drivers, the StrongARM, converter and
+trees, and the SR latch and reference legs separately (LVS: the SR latch's and the StrongARM's N-wells
+and the dummy tree's gates off VDDG). Fix: two more Metal3 straps, from the current source's VDDG bar to
+the trees' rail and from the reference's rail to the trees'.
+
+**CLR beside RUN, VBP beside EN_B.** CLR and RUN ran under the bottom row 0.6 um apart for 24 um (4.1 fF
+between them), and VBP came down 0.55 um from EN_B over the current source (4.9 fF). Fix: RUN 1.6 um
+lower, VBP 1.9 um away with a short step onto its pin: CLR 17.7 to 14.6 fF, EN_B 15.2 to 13.0 fF.
+
 **SR latch leaf: 0.85 ns from the StrongARM's output to RD at ss_cold, against 0.21 ns on the
 schematic.** latch bench on the extracted leaves. The leaf's three groups ran their straps 15 um
 high on a 0.5 um pitch, and long bars of SETB, RSTB and CLRB lay side by side: 29.9 fF on SETB,
@@ -222,3 +270,12 @@ OUTP or OUTN line, so OUTP and OUTN carry 3.55 fF each. 316 um2; SETB 11.4 fF, R
 CLRB 10.5; 0.65 ns at ss_cold, 0.30 ns at tt (signoff sim latch, 2026-12-23). Still over: the
 0.45 ns budget at ss_cold, and 6 fF on SETB, RSTB, Q and QB, which run the cell's length to the
 DONE gate, the latch and the RD driver.
+
+**SR latch sized for the old wire.** latch bench, ss_cold: 0.50 ns from the StrongARM's winning output
+to RD (rd_delay_ns 1.026 less sa_delay_ns 0.525), set the slower edge, 0.38 ns of it in the skewed gate.
+On the extracted leaf the skewed gates were not oversized: a smaller pair (3u/0.9u) gave 0.54 ns, as
+their own drive sets the edge, not SETB's wire; a larger pair loads OUTP and slows the StrongARM, about
+6 ps per 20% of width. Fix: skewed pull-ups 5.6 um and pull-downs 1.5 um, their CLRB NMOS 2.8 um, the QB
+pull-up 4 um, the RD pull-down 2 um a finger (less gate on SETB). 0.47 ns (1.008 less 0.537), sr_gap_mv
+34.8 against 33.6 before. Still open: the wire of SETB, RSTB, Q and QB, unchanged, as the DONE gate sits
+inside SETB's and RSTB's runs already, and the 0.45 ns budget.
