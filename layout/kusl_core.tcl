@@ -66,6 +66,15 @@ proc drop {x y {up 3} {w 0.3}} {
     if {$up == 4} { cut via3 $x $y 0.4 0.4 }
 }
 
+# From a to b: Metal3 at xa from ya to y, Metal4 across at y, Metal3 at xb down or up to yb
+proc route {xa ya y xb yb} {
+    m3 $xa $ya $y
+    cut via3 $xa $y
+    m4 $y $xa $xb
+    cut via3 $xb $y
+    m3 $xb $y $yb
+}
+
 # Leaves, read from their own GDS so that every layer stays as drawn and checked
 gds readonly true
 gds rescale false
@@ -106,11 +115,7 @@ drop [ax kusl_ref DEC] $branch_y 4
 # TAIL from the current source over the converter's top to its pin
 set tail_y 32.8
 drop [ax kusl_isrc TAIL] [ay kusl_isrc TAIL]
-m3 [ax kusl_isrc TAIL] [ay kusl_isrc TAIL] $tail_y
-cut via3 [ax kusl_isrc TAIL] $tail_y
-m4 $tail_y [ax kusl_isrc TAIL] [ax kusl_conv TAIL]
-cut via3 [ax kusl_conv TAIL] $tail_y
-m3 [ax kusl_conv TAIL] $tail_y [ay kusl_conv TAIL]
+route {*}[at kusl_isrc TAIL] $tail_y {*}[at kusl_conv TAIL]
 drop [ax kusl_conv TAIL] [ay kusl_conv TAIL]
 
 # Bias, source switch and sleep: from the current source's pins on Metal4, down onto the timing
@@ -123,11 +128,7 @@ foreach {net x} [list VBP $vbp_x EN_B [ax kusl_timing EN_B] SLEEP [ax kusl_timin
     m4 [ay kusl_isrc $net] [ax kusl_isrc $net] $x
     cut via3 $x [ay kusl_isrc $net]
     if {$x != [ax kusl_timing $net]} {
-        m3 $x [ay kusl_isrc $net] $vbp_step
-        cut via3 $x $vbp_step
-        m4 $vbp_step $x [ax kusl_timing $net]
-        cut via3 [ax kusl_timing $net] $vbp_step
-        m3 [ax kusl_timing $net] $vbp_step [ay kusl_timing $net]
+        route $x [ay kusl_isrc $net] $vbp_step {*}[at kusl_timing $net]
     } else {
         m3 $x [ay kusl_isrc $net] [ay kusl_timing $net]
     }
@@ -135,11 +136,7 @@ foreach {net x} [list VBP $vbp_x EN_B [ax kusl_timing EN_B] SLEEP [ax kusl_timin
 
 # Converter reset: up from the timing block, under the current source, to the converter's pin
 set rst_y 18.4
-m3 [ax kusl_timing RST] [ay kusl_timing RST] $rst_y
-cut via3 [ax kusl_timing RST] $rst_y
-m4 $rst_y [ax kusl_timing RST] [ax kusl_conv RST]
-cut via3 [ax kusl_conv RST] $rst_y
-m3 [ax kusl_conv RST] $rst_y [ay kusl_conv RST]
+route {*}[at kusl_timing RST] $rst_y {*}[at kusl_conv RST]
 drop [ax kusl_conv RST] [ay kusl_conv RST]
 
 # FIRE_B across the gap to the StrongARM's tail
