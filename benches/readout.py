@@ -204,7 +204,9 @@ def stages(every, vdd, tclk):
     output at VDD/2, SETB for a 1 or RSTB for a 0 falls, RD at 50%), and the least P margin at FIRE_B."""
     timed = [(read, data) for read, data in every if read.delay is not None]
     if not timed:
-        raise BenchError("no read moved RD, so no stage can be timed")
+        # A read path that never moves RD fails its bits_ok already; it has no stage to time.
+        print("readout: no read moved RD, so no stage is timed", file=sys.stderr)
+        return {}
     read, data = max(timed, key=lambda pair: pair[0].delay)
     if read.fire is None or read.decided is None:
         raise BenchError(f"the slowest read, {read.index}, has no FIRE_B fall or no decision")

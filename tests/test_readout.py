@@ -159,6 +159,15 @@ def test_stages_fail_without_the_stage_nodes(tmp_path):
     assert "stage_enb_ns" not in figures
 
 
+def test_a_read_path_that_never_moves_rd_gives_no_stages_and_no_error(tmp_path):
+    print("every read decides 0 and RD stays low: bits_ok counts only the 0 reads, no stage figure")
+    for table in (0x6996, 0x9669):
+        write(tmp_path, f"readall_{table}.dat", synthetic(0, sequence()))
+    figures = readout.BENCHES["readall"](str(tmp_path), VDD, TCLK)
+    assert figures["bits_ok"] < 32
+    assert not any(name.startswith("stage_") for name in figures)
+
+
 def test_a_wrong_decision_and_a_read_that_never_fires_are_not_counted(tmp_path):
     write(tmp_path, "readall_27030.dat", synthetic(0x6996, sequence(), wrong={4}))
     write(tmp_path, "readall_38505.dat", synthetic(0x9669, sequence(), silent={7}))
