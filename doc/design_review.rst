@@ -5,7 +5,11 @@ The plan was reviewed before any circuit existed, by reading it against the spec
 concrete cases through it. A second reading of the plan found one more case (A1). A third reading, of
 the first cut's figures and the plan for the drawn core, gave S1 to S6. A fourth, of the changes made
 while drawing the core, gave D1 to D5. A fifth, by a reviewer given only the specification, the plan and
-the proposal, worked cases through the energy change and a differential set and reset (E1, E2). Each row gives the failing case, its severity, the fix, and the
+the proposal, worked cases through the energy change and a differential set and reset (E1, E2). A sixth
+reading, of the drawn and extracted core, gave T1 to T10; the rows T1, T2, T4 to T6, T8 and T9 below are
+those that the read path's redraw answers, and their figures come from the clean-clone CI run of commit
+860b0d9 on 2026-12-23 unless they say otherwise (T3, T7 and T10, on the screens and the decision's flip,
+are not built yet). Each row gives the failing case, its severity, the fix, and the
 run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the schematic; the figures of rows S and D come from
 `signoff sim` runs of signoff/kusl.toml on 2026-12-23, on the extracted core, unless they say otherwise.
 
@@ -87,8 +91,8 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
      - Tile wire estimates raised to the floorplan's before drawing (ss_cold 2.108 ns on the schematic,
        against the 2.1 ns aim); on the drawn core the replica re-timed twice, the clock buffers, SR
        latch and StrongARM sized for their drawn lines, and the SR latch redrawn shorter.
-     - Row read_delay on the extracted core. Missed at the slow corners: 3.41 ns at ss_cold and 2.70 ns at fs_cold; met at tt (2.05 ns), sf_hot (2.42 ns) and ff_hot (1.61 ns). Open in
-       the list of open items with the attempts in Design failures.
+     - Row read_delay on the extracted core. Missed on the first drawn core (3.41 ns at ss_cold); met at
+       every corner after the redraw of T1 (2.29 ns at ss_cold, CI run of 860b0d9).
    * - S2
      - The SR latch's skewed inputs sit near the StrongARM's common-mode plateau, so a small input can
        pulse both set and reset.
@@ -108,8 +112,9 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
      - High
      - The wake check asks every read's limits of the first read; VBP is clamped to VSS in sleep and
        about 1 ns past release.
-     - Row wake_time: 3.81 ns at tt and 2.44 ns at ff_hot (12 ns of sleep before release); no first edge on the grid passes at ss_cold, fs_cold and sf_hot. At ss_cold the first read cannot meet read_delay (S1), and the clamp
-       does not hold VBP during the fastest part of VDDG's rise (finding D1).
+     - Row wake_time: on the first drawn core no first edge passed at ss_cold, fs_cold and sf_hot; after
+       the redraw of T1 met at every corner (3.17 ns at tt, 10.48 ns at ss_cold, CI run of 860b0d9). At
+       ss_cold the first edge must still wait 8 ns while VBP settles (finding D1).
    * - S5
      - The model's agreement would depend on the law chosen.
      - Medium
@@ -172,3 +177,59 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
      - High
      - Not built; the skewed set and reset gates stay.
      - Row read_delay stays open in signoff/pending.
+   * - T1
+     - Extraction doubled every stage of the read: read_delay 3.67 ns at ss_cold on the extracted core
+       against 1.75 ns on the schematic of the same netlist, with 25 to 50 fF of wire on each fast net,
+       most of it inside the leaves, which had been drawn as separate blocks joined by long straps.
+     - High
+     - The core floorplanned along the read path: the timing block, StrongARM and SR latch abutting in
+       the bottom row, the converter over the StrongARM, the trees straight above; the three fast leaves
+       redrawn compactly. Core 7,419 to 3,986 um2; each fast net's wire before and after in Design
+       failures ("Third pass"), from `make wirecap`.
+     - Row read_delay on the extracted core: met at every corner in the clean-clone CI run of 860b0d9: 1.44 ns at tt, 2.29 ns at ss_cold, 1.20 ns at ff_hot, 1.69 ns at sf_hot and 1.85 ns at fs_cold.
+   * - T2
+     - FIRE came 0.6 ns after the P read was ready at ss_cold: the trip followed REP's slow approach, and
+       TRIPB, FIRED and FIRE_B added 0.5 ns.
+     - Medium
+     - With REP's wire cut from 12.5 to 4.3 fF and the timing block redrawn, FIRE_B falls within its
+       1.35 ns budget at ss_cold; the replica current was then set to 35 uA so that the P margin at
+       FIRE_B is 65 mV at ss_cold. The trip stage and its held stage to FIRE_B were kept: the sharper
+       trip with one stage was not needed for the budget and was not built.
+     - readall's stage figures and row sensing_margin: FIRE_B falls 0.85 ns after the edge at tt and 1.30 ns at ss_cold; the P margin at FIRE_B is 64.9 mV at ss_cold and 59.1 to 82.8 mV over the five corners (same run).
+   * - T4
+     - The StrongARM's own threshold, +6 to +8 mV, was set by its layout, and the next redraw could move
+       it either way.
+     - High
+     - The StrongARM redrawn mirrored about its middle, strap for strap, with shield bars beside the
+       output, inner-node and input bars; then each mirrored net's wire to the supplies evened out (XP
+       against XN weighed about 12 mV per fF, OUTP against OUTN about 8 mV per fF).
+     - Offset bench without mismatch (signoff sim offset --samples 0, 2026-12-23): +0.82 mV at tt,
+       +0.27 mV at ss_cold, +1.52 mV at ff_hot, from +6.05 mV; decision bench over 30 samples at tt: mean 0.52 mV, sigma 5.77 mV; the model's decision threshold 1.54 mV with the converter's V0 of -5.55 mV, a normal-mode flip at 5.96 kOhm (same run). Centring the flip and the screens on it is the next work (T3, T7, T10, not built here).
+   * - T5
+     - Energy per read was at its limit, 1.492 pJ at tt, much of it the clocked nets' wire.
+     - Medium
+     - The compact floorplan of T1; EN_B's bars in the current source shortened.
+     - Row energy_per_read: 1.051 pJ at tt (same run), within the 1.35 pJ that the plan sets on the extracted core.
+   * - T6
+     - CI was over its 30-minute aim (35 min on 8 cores).
+     - Low
+     - The redrawn core's extracted netlist is smaller and its runs shorter; no bench was shortened.
+     - The clean-clone run of 860b0d9 (.ci/run with an empty HOME) took 35 min 10 s on 8 cores: still over the aim. The decision, latch, offset and model benches' 30-sample runs and the wake bench's 50 transients a corner are the long parts; none was shortened in this round.
+   * - T8
+     - The sensing margin was read at FIRE's rise, 0.17 to 0.25 ns after the StrongARM fires on FIRE_B's
+       fall.
+     - Medium
+     - FIRE_B is a labelled port of the core, and every figure taken where the StrongARM fires (readall,
+       screen, wake, core, decision, frontend, sweep and the model) is read at FIRE_B's 50% fall.
+     - Rows sensing_margin and core_margin: sensing_margin 59.1 mV (fs_cold) to 82.8 mV, core_margin 59.4 to 83.4 mV (same run).
+   * - T9
+     - The stage budgets did not add up against the wire budgets, and the first read after wake also
+       waits for CLRB.
+     - Medium
+     - Budgets of 0.25, 1.35, 0.45 and 0.45 ns at ss_cold, 2.25 ns in all; the nets held to their wire budgets
+       where the drawing allowed. The clear stays in the timing block, and CLR runs under the StrongARM
+       to the SR latch (14.4 fF against 10).
+     - readall's stage figures at ss_cold: EN_B 0.21 ns, FIRE_B 1.30 ns, the winning StrongARM output 1.82 ns, SETB or RSTB 2.14 ns, RD 2.29 ns (same run): EN_B and FIRE_B within their budgets, the StrongARM (0.52 ns) and the SR latch with RD (0.48 ns) over their 0.45 ns, 2.29 ns in all against 2.25 ns; on the list of open items as stage_budgets. On the first read after wake at ss_cold (first edge
+       9 ns after release, a scratch copy of the wake deck with CLRB saved, 2026-12-23, before the SR
+       latch's resize) CLRB rises
+       0.04 ns before the StrongARM's output crosses VDD/2.

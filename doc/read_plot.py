@@ -33,10 +33,10 @@ def plot(dat, png, first, title):
     keep, start = window(data, first, 2)
     t = (data["time"][keep] - start) * 1e9
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
-    for name, label in (("clk", "CLK"), ("xtile.fire", "FIRE"), ("rd", "RD")):
+    for name, label in (("clk", "CLK"), ("xtile.fire_b", "FIRE_B"), ("rd", "RD")):
         top.plot(t, column(data, name)[keep], label=label)
     top.set_ylabel("V")
-    top.legend(loc="upper right", fontsize=8, ncol=3)
+    top.legend(loc="center right", fontsize=8, ncol=3)
     for name, label in (("xtile.dec", "DEC"), ("xtile.ref", "REF"),
                         ("xtile.xcore.outp", "OUTP"), ("xtile.xcore.outn", "OUTN")):
         bottom.plot(t, column(data, name)[keep], label=label)

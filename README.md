@@ -37,33 +37,33 @@ with their reasons, in `signoff/pending`. `python3 doc/results.py VALUES.csv` wr
 |---|---|---|---|---|---|---|---|---|---|
 | read_all_typical | ≥ 32 | bits | 32 |  |  |  |  | extracted | met |
 | read_all | ≥ 32 | bits | 32 | 32 | 32 | 32 | 32 | extracted | met |
-| read_delay | ≤ 2.5 | ns | 2.202 | 3.665 | 1.725 | 2.609 | 2.891 | extracted | missed, pending |
-| sensing_margin | ≥ 50 | mV | 90.86 | 79.5 | 107.9 | 84.88 | 77.07 | extracted | met |
-| latch_offset_sigma | ≤ 10 | mV | 5.082 (30 samples) |  |  |  |  | extracted | met |
-| wake_time | ≤ 15 | ns | 3.992 | none | 2.537 | none | none | extracted | missed, pending |
-| energy_per_read | ≤ 1.5 | pJ | 1.492 |  |  |  |  | extracted | met |
-| standby_current | ≤ 50 | nA |  |  | 20.76 |  |  | extracted | met |
+| read_delay | ≤ 2.5 | ns | 1.442 | 2.293 | 1.198 | 1.689 | 1.851 | extracted | met |
+| sensing_margin | ≥ 50 | mV | 66.25 | 64.87 | 82.84 | 62.45 | 59.15 | extracted | met |
+| latch_offset_sigma | ≤ 10 | mV | 4.561 |  |  |  |  | extracted | met |
+| wake_time | ≤ 15 | ns | 3.173 | 10.48 | 2.54 | 5.429 | 4.96 | extracted | met |
+| energy_per_read | ≤ 1.5 | pJ | 1.051 |  |  |  |  | extracted | met |
+| standby_current | ≤ 50 | nA |  |  | 20.77 |  |  | extracted | met |
 | screen_ap_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_ap_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
-| model_margin_agreement | ≤ 15 | % | 0.4421 |  |  |  |  | model on the extracted core | met |
-| model_fail_rate | ≤ 10 | % | 5.947 |  |  |  |  | model on the extracted core | met (stretch) |
+| model_margin_agreement | ≤ 15 | % | 0.661 |  |  |  |  | model on the extracted core | met |
+| model_fail_rate | ≤ 10 | % | 6.44 |  |  |  |  | model on the extracted core | met (stretch) |
 | scan_bench | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_reset | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_routed | ≤ 0 |  | 0 |  |  |  |  | routed, OpenROAD | met |
 | scan_setup_slack | ≥ 0 | ns | 2.067 |  |  |  |  | routed, OpenROAD | met |
 | scan_hold_slack | ≥ 0 | ns | 0.0892 |  |  |  |  | routed, OpenROAD | met |
 | read_address_tables | ≥ 64 | bits | 64 |  |  |  |  | extracted | met |
-| converter_loop_gain | ≤ 0.9 |  | 0.7334 | 0.8171 | 0.6916 | 0.724 | 0.7944 | extracted | met |
-| loop_gain_read_state | ≥ 20 | uA | 39.15 | 37.28 | 39.91 | 38.67 | 37.82 | extracted | met |
+| converter_loop_gain | ≤ 0.9 |  | 0.7331 | 0.8171 | 0.692 | 0.7236 | 0.7943 | extracted | met |
+| loop_gain_read_state | ≥ 20 | uA | 39.16 | 37.28 | 39.86 | 38.69 | 37.83 | extracted | met |
 | latch_small_inputs | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | latch_small_inputs_mismatch | ≤ 0 |  | 0 |  |  |  |  | extracted | met |
-| decision_offset_sigma | ≤ 7.2 | mV | 5.589 (30 samples) |  |  |  |  | extracted | met |
-| latch_offset_sigma_cm025 | ≤ 10 | mV | 5.36 |  |  |  |  | extracted | met (stretch) |
-| reference_balance | ≥ -5 and ≤ 5 | fF | -3.063 | -4.11 | -2.798 | -4.08 | -3.466 | extracted | met |
+| decision_offset_sigma | ≤ 7.2 | mV | 5.767 |  |  |  |  | extracted | met |
+| latch_offset_sigma_cm025 | ≤ 10 | mV | 4.686 |  |  |  |  | extracted | met (stretch) |
+| reference_balance | ≥ -5 and ≤ 5 | fF | -1.091 | -2.235 | -0.8072 | -2.186 | -1.54 | extracted | met |
 
-Figures: the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 9b8e227, 29 min 45 s), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. "none" means that no first edge on the wake bench's grid gave a first read within every read's limits at that corner. core_margin (signoff/kusl_core.toml): met at the five corners in the same run.
+Figures: the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 860b0d9, 35 min 10 s on 8 cores), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 59.4 mV (fs_cold) to 83.4 mV (ff_hot) in the same run; every sign-off item of both configurations met.
 
 ## Use
 
@@ -105,8 +105,8 @@ Run the margin-scan sequencer's Icarus bench and reset test, and the stock OpenR
 A read takes one clock cycle (tclk = 10 ns). While CLK is low, DEC and REF are held at VSS and the
 StrongARM is reset. When CLK rises, about 40 uA flows into the converter, which turns the difference
 between the selected cell and the reference into DEC - REF (positive for an antiparallel cell). A
-replica of the reference branch fires the StrongARM about 1.3 ns after the edge (2.0 ns at ss_cold), and
-the SR latch writes RD. FIRED then holds itself until CLK falls and cuts the replica's current, and once
+replica of the reference branch fires the StrongARM as FIRE_B falls, about 0.85 ns after the edge (1.30 ns
+at ss_cold), and the SR latch writes RD. Sensing margins are read at FIRE_B's 50% fall. FIRED then holds itself until CLK falls and cuts the replica's current, and once
 the SR latch has taken the read, RUN falls and turns the current source off for the rest of CLK high.
 The flip-flop presents read n at Q after edge n + 1.
 
@@ -137,11 +137,11 @@ from its extracted layout. The tile's pins are VDD VSS SLEEP IBIAS CLK A3..A0 SC
 | A3..A0 | in | address; change only while CLK is low, at least 2 ns before the rising edge |
 | SCR_AP | in | 1 raises the reference to about 8.4 kOhm (antiparallel screen) |
 | SCR_P | in | 1 lowers the reference to about 4.5 kOhm (parallel screen) |
-| RD | out | read data, written by every read about 2.2 ns after the rising edge at tt (see the results for the slow corners) |
+| RD | out | read data, written by every read about 1.44 ns after the rising edge at tt and 2.29 ns at ss_cold |
 | Q | out | RD registered on the next rising edge |
 
 After SLEEP falls, CLR holds RD at 0 until the first read fires, and the first rising edge may come
-1.5 ns after release at tt and 1 ns at ff_hot (the wake bench's grid; wake_time in the results for every corner). A cell reads 1 in normal mode above the 5.71 kOhm reference.
+1.5 ns after release at tt and ff_hot, 2.5 ns at fs_cold, 3 ns at sf_hot and 8 ns at ss_cold (the wake bench's grid; wake_time in the results for every corner). A cell reads 1 in normal mode above the 5.71 kOhm reference.
 In antiparallel-screen mode a cell that reads 0 is marginal, and in parallel-screen mode a cell that reads 1 is.
 Both screen pins high is not a use; the tile then reads against about 6 kOhm and nothing is harmed.
 

@@ -46,7 +46,7 @@ Both screen pins high is not a use: the tile then reads against about 6 kOhm and
 CLK      ___/‾‾‾‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾‾‾‾‾\____
 A, SCR_* ==X===== stable (set while CLK low, >= 2 ns before the edge) ===X====
 DEC,REF  ___/‾‾‾\_____ (rise to the common mode, split by the cell, decay once the source is off)
-FIRE     ______/‾‾‾‾‾‾‾\______________  (replica-timed, held until CLK falls)
+FIRE_B   ‾‾‾‾‾‾‾‾\_______/‾‾‾‾‾‾‾‾‾‾‾‾  (replica-timed, held until CLK falls; the StrongARM fires as it falls)
 RD       ========X=========================X==========  (read n, then read n+1)
 Q        ==========================X====================  (read n, after edge n+1)
 ```
@@ -54,15 +54,15 @@ Q        ==========================X====================  (read n, after edge n+
 While CLK is low, DEC and REF are held at VSS and the StrongARM is reset. At the rising edge the
 clocked source drives about 40 uA, topped up by a charge reservoir, into the converter, which splits
 DEC and REF by the difference between the selected cell and the reference. A replica of the reference
-branch fires the StrongARM (about 1.3 ns after the edge at tt, 2.0 ns at ss_cold), the SR latch writes RD,
+branch fires the StrongARM as FIRE_B falls (about 0.85 ns after the edge at tt, 1.30 ns at ss_cold), the SR
+latch writes RD,
 and once it has done so the source turns off for the rest of CLK high. Q shows read n after edge n+1;
 a sequencer that drives A on the falling edge takes read n's Q at edge n+2.
 
 ![two reads](read_tt.png)
 
-Two reads at tt on the extracted core (reads 7 and 8 of the readall bench's checkerboard, `signoff sim
-signoff/kusl.toml energy --corner tt`, 2026-12-23; drawn by `doc/read_plot.py` from that run's
-waveforms).
+Two reads at tt on the extracted core (reads 7 and 8 of the readall bench's checkerboard, from the energy
+bench's waveforms in the clean-clone CI run of 860b0d9, 2026-12-23; drawn by `doc/read_plot.py`).
 
 ![DEC - REF against the cell](margin_corners.png)
 
@@ -85,10 +85,12 @@ While the tile sleeps, the header is off and every node of the core collapses. W
 holds RD at 0 until the first read fires, VBP is held at VSS for about 1 ns and then settles from
 below, and the first rising edge may come at T_min after release: the earliest point of a 0.5 ns grid
 at which the first read of an antiparallel and of a parallel cell gives what every read gives (the right
-bit within 2.5 ns of the edge, |DEC - REF| of 50 mV at FIRE), with the next two grid points right too.
-At tt the first edge may come 1.5 ns after release and the bit is at RD 3.99 ns after release, at
-ff_hot 2.54 ns (wake bench in the CI run of 2026-12-23). At ss_cold no grid point meets every
-read's limits, since the read itself is slower than 2.5 ns there (see read delay below).
+bit within 2.5 ns of the edge, |DEC - REF| of 50 mV at FIRE_B's fall), with the next two grid points right too.
+At tt the first edge may come 1.5 ns after release and the bit is at RD 3.17 ns after release; at
+ff_hot 2.54 ns, at fs_cold 4.96 ns, at sf_hot 5.43 ns and at ss_cold 10.48 ns (wake bench in the
+clean-clone CI run of 2026-12-23). At ss_cold the first edge must wait 8 ns: VBP settles from below
+after its clamp is released, so the first reads fire late and their RD comes more than 2.5 ns after
+the edge until then.
 
 ## Results
 
@@ -96,33 +98,33 @@ read's limits, since the read itself is slower than 2.5 ns there (see read delay
 |---|---|---|---|---|---|---|---|---|---|
 | read_all_typical | ≥ 32 | bits | 32 |  |  |  |  | extracted | met |
 | read_all | ≥ 32 | bits | 32 | 32 | 32 | 32 | 32 | extracted | met |
-| read_delay | ≤ 2.5 | ns | 2.202 | 3.665 | 1.725 | 2.609 | 2.891 | extracted | missed, pending |
-| sensing_margin | ≥ 50 | mV | 90.86 | 79.5 | 107.9 | 84.88 | 77.07 | extracted | met |
-| latch_offset_sigma | ≤ 10 | mV | 5.082 (30 samples) |  |  |  |  | extracted | met |
-| wake_time | ≤ 15 | ns | 3.992 | none | 2.537 | none | none | extracted | missed, pending |
-| energy_per_read | ≤ 1.5 | pJ | 1.492 |  |  |  |  | extracted | met |
-| standby_current | ≤ 50 | nA |  |  | 20.76 |  |  | extracted | met |
+| read_delay | ≤ 2.5 | ns | 1.442 | 2.293 | 1.198 | 1.689 | 1.851 | extracted | met |
+| sensing_margin | ≥ 50 | mV | 66.25 | 64.87 | 82.84 | 62.45 | 59.15 | extracted | met |
+| latch_offset_sigma | ≤ 10 | mV | 4.561 |  |  |  |  | extracted | met |
+| wake_time | ≤ 15 | ns | 3.173 | 10.48 | 2.54 | 5.429 | 4.96 | extracted | met |
+| energy_per_read | ≤ 1.5 | pJ | 1.051 |  |  |  |  | extracted | met |
+| standby_current | ≤ 50 | nA |  |  | 20.77 |  |  | extracted | met |
 | screen_ap_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_ap_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
-| model_margin_agreement | ≤ 15 | % | 0.4421 |  |  |  |  | model on the extracted core | met |
-| model_fail_rate | ≤ 10 | % | 5.947 |  |  |  |  | model on the extracted core | met (stretch) |
+| model_margin_agreement | ≤ 15 | % | 0.661 |  |  |  |  | model on the extracted core | met |
+| model_fail_rate | ≤ 10 | % | 6.44 |  |  |  |  | model on the extracted core | met (stretch) |
 | scan_bench | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_reset | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_routed | ≤ 0 |  | 0 |  |  |  |  | routed, OpenROAD | met |
 | scan_setup_slack | ≥ 0 | ns | 2.067 |  |  |  |  | routed, OpenROAD | met |
 | scan_hold_slack | ≥ 0 | ns | 0.0892 |  |  |  |  | routed, OpenROAD | met |
 | read_address_tables | ≥ 64 | bits | 64 |  |  |  |  | extracted | met |
-| converter_loop_gain | ≤ 0.9 |  | 0.7334 | 0.8171 | 0.6916 | 0.724 | 0.7944 | extracted | met |
-| loop_gain_read_state | ≥ 20 | uA | 39.15 | 37.28 | 39.91 | 38.67 | 37.82 | extracted | met |
+| converter_loop_gain | ≤ 0.9 |  | 0.7331 | 0.8171 | 0.692 | 0.7236 | 0.7943 | extracted | met |
+| loop_gain_read_state | ≥ 20 | uA | 39.16 | 37.28 | 39.86 | 38.69 | 37.83 | extracted | met |
 | latch_small_inputs | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | latch_small_inputs_mismatch | ≤ 0 |  | 0 |  |  |  |  | extracted | met |
-| decision_offset_sigma | ≤ 7.2 | mV | 5.589 (30 samples) |  |  |  |  | extracted | met |
-| latch_offset_sigma_cm025 | ≤ 10 | mV | 5.36 |  |  |  |  | extracted | met (stretch) |
-| reference_balance | ≥ -5 and ≤ 5 | fF | -3.063 | -4.11 | -2.798 | -4.08 | -3.466 | extracted | met |
+| decision_offset_sigma | ≤ 7.2 | mV | 5.767 |  |  |  |  | extracted | met |
+| latch_offset_sigma_cm025 | ≤ 10 | mV | 4.686 |  |  |  |  | extracted | met (stretch) |
+| reference_balance | ≥ -5 and ≤ 5 | fF | -1.091 | -2.235 | -0.8072 | -2.186 | -1.54 | extracted | met |
 
-Figures: the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 9b8e227, 29 min 45 s), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. "none" means that no first edge on the wake bench's grid gave a first read within every read's limits at that corner. core_margin (signoff/kusl_core.toml): met at the five corners in the same run.
+Figures: the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 860b0d9, 35 min 10 s on 8 cores), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 59.4 mV (fs_cold) to 83.4 mV (ff_hot) in the same run; every sign-off item of both configurations met.
 
 ## Production screens
 
@@ -145,35 +147,38 @@ with slow and fast corners and a 5 % derate (`flow/run.py`).
 The read-error model (`model/`, Python with numpy and scipy) takes every parameter from block runs on
 the extracted core at tt, made by its own command (`python3 -m model`, the sign-off bench `model`):
 
-- The converter's law at FIRE, V(DEC) - V(REF) = V0 + K [f(R_cell) - f(R_ref)] with f(R) = R (1 - e^(-a/R)),
-  each leg's RC charge curve up to a FIRE time that does not depend on the cell (derived in the docstring
-  of `model/law.py`), fitted on reads at 4.47, 5, 7 and 8.4 kOhm and 5.71 kOhm +-200 Ohm: K = 74.4 uA,
-  a = 11.5 kOhm, V0 = -9.4 mV, 0.04 mV rms. At 4 and 10 kOhm, which the fit never sees, it predicts
-  97.2 and 131.3 mV against the transistors' 97.5 and 131.9 mV: 0.45 % (row model_margin_agreement,
-  at most 15 %). A linear law would miss by 20.5 %.
+- The converter's law at FIRE_B's fall, V(DEC) - V(REF) = V0 + K [f(R_cell) - f(R_ref)] with
+  f(R) = R (1 - e^(-a/R)), each leg's RC charge curve up to a firing time that does not depend on the cell
+  (derived in the docstring of `model/law.py`), fitted on reads at 4.47, 5, 7 and 8.4 kOhm and 5.71 kOhm
+  +-200 Ohm: K = 89.5 uA, a = 6.71 kOhm, V0 = -5.55 mV, 0.03 mV rms. At 4 and 10 kOhm, which the fit never
+  sees, it predicts 67.8 and 78.5 mV against the transistors' 68.0 and 79.0 mV: 0.66 % (row
+  model_margin_agreement, at most 15 %). A linear law would miss by 27.7 %.
 - The decision offset of converter and StrongARM together, referred to DEC - REF, over 30 fixed-seed
-  mismatch samples: mean 8.4 mV, sigma 8.5 mV.
+  mismatch samples: mean 0.52 mV, sigma 5.2 mV; without mismatch the decision flips at 1.54 mV of split,
+  a normal-mode flip at 5.96 kOhm.
 - The latch's input-referred noise, an estimate from .noise at the StrongARM's balanced point
-  (ngspice has no periodic noise analysis): 3.8 mV rms.
+  (ngspice has no periodic noise analysis): 4.2 mV rms.
 - The per-bit read-failure rate over the specification's MTJ spread, the cell and the four reference
-  junctions drawn together (400,000 draws, fixed seed), offset and noise included: 5.98 % (P cells
-  7.53 %, AP cells 4.44 %; row model_fail_rate, stretch, below 10 %). With an ideal comparator the rate
-  is 6.21 %: the junctions' spread sets the floor, not the circuit.
-- The screens under the same spread: the antiparallel screen flags 2.9 % of good cells (10 kOhm or
-  more) and passes 0.09 % of weak ones (7 kOhm or less); the parallel screen flags 0.7 % of good cells
-  (4 kOhm or less) and passes 13.4 % of weak ones (5 kOhm or more), since its flip point, 4.86 kOhm,
-  sits close to the 5 kOhm weak case.
+  junctions drawn together (400,000 draws, fixed seed), offset and noise included: 6.44 % (P cells
+  9.35 %, AP cells 3.53 %; row model_fail_rate, stretch, below 10 %). With an ideal comparator the rate
+  is 6.32 %: the junctions' spread sets the floor, not the circuit.
+- The screens under the same spread: the antiparallel screen (flip at 8.74 kOhm) flags 1.8 % of good
+  cells (10 kOhm or more) and passes 0.39 % of weak ones (7 kOhm or less); the parallel screen (flip at
+  4.80 kOhm) flags 1.2 % of good cells (4 kOhm or less) and passes 11.5 % of weak ones (5 kOhm or more),
+  since its flip sits close to the 5 kOhm weak case.
 
 ![model law](model_law.png)
 
-Transistor splits at FIRE against the fitted law, fitted points and held-out points apart.
+Transistor splits at FIRE against the fitted law, fitted points and held-out points apart. This plot
+and the drift plot below were drawn by `make model-plots` on the drawn core before its redraw, with
+splits read at FIRE's rise; they were not drawn again for the redrawn core.
 
 NBTI: the converter's cross-coupled pair ages asymmetrically when one value is read most of the time.
 In an all-1 read pattern (the asymmetric case of "Reliability analysis of spin transfer torque based
 look up tables under process variations and NBTI aging", section 5.1.2) the pair device that drives
-DEC is stressed 38 % of the cycle at a mean Vsg of 566 mV, the REF-side device 25 % at 506 mV. The model
+DEC is stressed 32 % of the cycle at a mean Vsg of 526 mV, the REF-side device 18 % at 518 mV. The model
 raises the DEC-side device's threshold by a source in series with its gate (0 to 50 mV) and reads the
-failure rate again: 6.0 % at 10 mV, 7.0 % at 20 mV, 8.9 % at 30 mV, 11.7 % at 40 mV and 15.1 % at
+failure rate again: 6.1 % at 10 mV, 6.8 % at 20 mV, 8.6 % at 30 mV, 11.3 % at 40 mV and 14.8 % at
 50 mV, the antiparallel bits the ones that suffer. The drift expected after ten years at 85 °C is
 not given here: section 5.1's model (its eq. 10) takes its constants from another paper that is not at
 hand, and none were assumed; the model computes the drift from such constants when they are given
@@ -181,22 +186,26 @@ hand, and none were assumed; the model computes the drift from such constants wh
 
 ![failure rate against drift](model_nbti.png)
 
-Figures of this section: the model bench at tt on the extracted core, 2026-12-23 (`signoff sim
-signoff/kusl.toml model --corner tt`, 42 ngspice runs, 30 mismatch samples; plots by `make model-plots`).
+Figures of this section: the model bench at tt on the extracted core in the clean-clone CI run of
+860b0d9 (2026-12-23, 42 ngspice runs, 30 mismatch samples).
 
 ## Layout
 
 ![drawn core](kusl_core.png)
 
-The drawn core (five blocks, no MTJs) is 100.1 x 74.2 um (7419 um2), drawn in Magic Tcl from the kit's
+The drawn core (five blocks, no MTJs) is 65.8 x 60.6 um (3,986 um2), drawn in Magic Tcl from the kit's
 device generators (`layout/`), DRC clean and LVS matched for each leaf and the core
-(`signoff run signoff/kusl_core.toml`). The junctions land on Metal5 pads along the top edge (BL0..BL15,
-SL, RT, RB). The StrongARM's input pair and cross pairs and the converter's pair and loads are drawn
-common-centroid with end dummies; DEC and REF run as a shielded pair of equal length. The picture is
-drawn by `layout/picture.py` from the built GDS.
+(`signoff run signoff/kusl_core.toml`). It is floorplanned along the read path: the trees at the top
+with the junctions' Metal5 pads along their top edge (BL0..BL15, RT), the current source, converter and
+reference legs below them (SL and RB pads at the legs' top edge), and the timing block, StrongARM and SR
+latch abutting in the bottom row, with RD at the right edge. The StrongARM's input pair and cross pairs
+and the converter's pair and loads are drawn common-centroid with end dummies; DEC and REF run 1.64 um
+apart straight from the trees over the converter to the StrongARM. The picture is drawn by
+`layout/picture.py` from the built GDS.
 
 ## Limitations
 
-The open rows at the time of this datasheet are listed on the project's list of open items with their
-best figures and the attempts made: read delay at ss_cold, fs_cold and sf_hot, and wake time where the
-first read is slower than the read limits. The ten-year NBTI drift is not given (see the model section).
+Every row of the specification is met at every corner in the run above. Budgets of the plan that are
+still missed inside met rows (the StrongARM's and the SR latch's shares of the read delay at ss_cold,
+and the wire on several fast nets) are on the project's list of open items with their figures. The
+ten-year NBTI drift is not given (see the model section).

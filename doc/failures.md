@@ -80,6 +80,12 @@ check that each measured delay is under 2 ns.
 **Measures found no crossing.** Two block benches. ngspice reads `>` and `<` inside `let` as output
 redirection, and unsaved vectors cannot be measured. Fix: `gt` and `lt`, and every measured vector saved.
 
+**Stage figures made a planted fault count as not caught.** In the first clean-clone run of the redrawn
+core (commit b56544c, 2026-12-23) the set-cut fault left RD still in every read, and readall's new stage
+figures, which time the slowest read that moved RD, raised an error; a bench error under a fault is no
+catch. Fix: a run in which no read moves RD gives no stage figures, and bits_ok judges it (test in
+tests/test_readout.py); the fault is caught in the run of 860b0d9.
+
 ## Drawn core (layout/)
 
 Figures in this section come from `signoff run signoff/kusl_core.toml --only drawn` for DRC and LVS, and
@@ -233,11 +239,21 @@ nets that set the speed crossed the core twice. Wire on the fast nets of the dra
 | DEC, REF | 26.9, 24.1 | 20 | TAIL 9.5, 10.0 |
 
 Most of it was inside the leaves (the StrongARM alone carried 40 fF on OUTP, the timing block 23 fF on
-FIRE and 26 fF on RST). Fix: the core floorplanned along the read path, with the timing block, the
+FIRE and 26 fF on RST). On the redrawn core (commit 860b0d9) the same nets carry: OUTP and OUTN 20.5
+and 20.7 fF, XP, XN and TAIL 10.8, 10.9 and 5.4, SETB and RSTB 11.5 and 8.5, Q and QB 6.7 and 7.5, FIRE,
+CLR and CLRB 4.6, 14.5 and 10.7, FIRE_B, EN_B and RST 21.0, 12.9 and 10.4, TRIPB, FIRED and REP 5.1, 9.2
+and 4.3, DEC and REF 25.0 and 23.6. Those still over their budgets are on the list of open items
+(wire_budgets): the StrongARM's output bars carry its pins and shields, its FIRE_B strap runs from the
+tail to the resets, the SR latch's set line runs the cell's length, CLR crosses under the StrongARM, and
+the converter's DEC and REF bars lie beside TAIL's (the converter leaf was kept). Fix: the core floorplanned along the read path, with the timing block, the
 StrongARM and the SR latch abutting in the bottom row, the converter over the StrongARM and the trees
 straight above it; the three fast leaves redrawn compactly by helpers in their own copies (timing 1,759 to
 444 um2, StrongARM 480 to 249 um2, SR latch 702 to 316 um2), the other leaves kept. Core 7,419 to
-4,050 um2. read_delay at ss_cold 3.67 to 2.23 ns (readall, first drawing of the redrawn core).
+4,050 um2, then 3,986 um2 with the rows closed up. read_delay at ss_cold 3.67 to 2.23 ns (readall,
+first drawing of the redrawn core) and 2.29 ns in the clean-clone CI run of 860b0d9, after the replica's
+re-timing below; stage times there at ss_cold: EN_B 0.21, FIRE_B 1.30, the StrongARM's winning output
+1.82, SETB or RSTB 2.14, RD 2.29 ns. The StrongARM (0.52 ns) and the SR latch with RD (0.48 ns) stay
+over their 0.45 ns budgets: on the list of open items as stage_budgets.
 
 **EN_B's bars ran across the current source.** Its strap stood at the leaf's left edge and its pin at the
 right, so both EN_B bars ran 23 um: 14.5 fF inside the leaf. Fix: the strap beside the pin, 4.5 fF.
@@ -255,8 +271,28 @@ and the dummy tree's gates off VDDG). Fix: two more Metal3 straps, from the curr
 the trees' rail and from the reference's rail to the trees'.
 
 **CLR beside RUN, VBP beside EN_B.** CLR and RUN ran under the bottom row 0.6 um apart for 24 um (4.1 fF
-between them), and VBP came down 0.55 um from EN_B over the current source (4.9 fF). Fix: RUN 1.6 um
-lower, VBP 1.9 um away with a short step onto its pin: CLR 17.7 to 14.6 fF, EN_B 15.2 to 13.0 fF.
+between them), and VBP came down 0.55 um from EN_B over the current source (4.9 fF). Fix: RUN on Metal2
+a layer below CLR's Metal4, VBP 1.9 um away with a short step onto its pin: CLR 17.7 to 14.4 fF, EN_B
+15.2 to 13.0 fF.
+
+**StrongARM leaf: its own threshold +6 to +24 mV while it was redrawn (drawn by a helper).** The offset
+bench without mismatch moved from +24.3 to +7.1 mV over the balancing steps of the first redraw (unequal
+INP and INN wire set about 2.6 mV of kickback). What was left came from each mirrored net's wire to the
+supplies, not its total wire: XP carried 0.375 fF more than XN (about 12 mV per fF), OUTP 0.14 fF more
+than OUTN (about 8 mV per fF), and FIRE_B coupled 49 aF to INP against 4 aF to INN. Fix: the cross row's
+lower VDDG bar run out to the straps like the upper one, the VSS shield bar moved 40 nm, and XN's bar in
+the NMOS row widened over the VSS rail to make up the rest: +0.82 mV at tt, +0.27 mV at ss_cold, +1.52 mV
+at ff_hot (signoff sim offset --samples 0, 2026-12-23). The FIRE_B to INP coupling was not found, only
+compensated. Not reached: 0.45 ns at ss_cold (0.52 ns in the tile), for which only a larger tail helped
+(8% at 1.67 times, in a scaled copy of the extracted netlist) and does not fit its row; OUTP and OUTN
+16.4 fF inside the leaf.
+
+**Timing leaf (drawn by a helper).** Redrawn in two tiers beside the replica resistor (five 16 um
+segments, one parameter at the top of the script): FIRE 23.1 to 4.6 fF, RST 25.7 to 7.6, REP 12.2 to
+4.3, with REP kept away from TRIPB. More than five segments would overlap the logic and longer ones
+run past the cell's height, so the replica is re-timed by its mirror instead (see "FIRE came too
+early"). FIRED (9.2 fF) and CLR (8.9 fF inside the leaf) stay over 8 fF: FIRED's gate bar runs from the
+replica's series switch to the FIRE_B driver.
 
 **SR latch leaf: 0.85 ns from the StrongARM's output to RD at ss_cold, against 0.21 ns on the
 schematic.** latch bench on the extracted leaves. The leaf's three groups ran their straps 15 um
