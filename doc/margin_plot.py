@@ -1,4 +1,4 @@
-"""DEC - REF at FIRE against the cell's resistance at the five corners, for the datasheet.
+"""DEC - REF at FIRE_B's fall against the cell's resistance at the five corners, for the datasheet.
 
 Reads the sweep bench's run logs (make curves: build/curves/spec/sweep/CORNER/run.log, lines
 "split_rOHMS = MILLIVOLTS") and, when given, the model's law at tt from the model bench's printout
@@ -47,7 +47,7 @@ def plot(folder, png, title):
     for limit in (50, -50):
         axes.axhline(limit, color="0.85", linewidth=0.8, linestyle="--")
     axes.set_xlabel("cell resistance (kOhm)")
-    axes.set_ylabel("V(DEC) - V(REF) at FIRE (mV)")
+    axes.set_ylabel("V(DEC) - V(REF) at FIRE_B's fall (mV)")
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=8, frameon=False)
     figure.tight_layout()

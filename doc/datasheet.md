@@ -66,9 +66,9 @@ bench's waveforms in the clean-clone CI run of 860b0d9, 2026-12-23; drawn by `do
 
 ![DEC - REF against the cell](margin_corners.png)
 
-DEC - REF at FIRE against the read cell's resistance at the five corners, on the extracted core (`make
-curves`: the sweep bench, 2026-12-23). The P side (4 kOhm) sets the sensing margin: 79 mV at fs_cold
-to 117 mV at ff_hot.
+DEC - REF at FIRE_B's fall against the read cell's resistance at the five corners, on the extracted core
+(`make curves`: the sweep bench on commit 05fd1e3, whose core is that of the CI run above, 2026-12-23).
+The P side (4 kOhm) sets the sensing margin: 59 mV at fs_cold to 83 mV at ff_hot.
 
 ## Wake sequence
 
