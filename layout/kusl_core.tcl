@@ -53,9 +53,6 @@ proc m3h {y x1 x2 {w 0.3}} {
 proc m4 {y x1 x2 {w 0.3}} {
     kusl::rect metal4 [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
 }
-proc m4v {x y1 y2 {w 0.3}} {
-    kusl::rect metal4 [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
-}
 proc cut {layer x y {w 0.3} {h 0.3}} {
     kusl::rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
 }

@@ -50,6 +50,13 @@ proc stub {x1 y1 x2 y2 yb key} {
     lappend ::touch($key@[format %.2f $yb]) $x1 $x2
 }
 
+# A box of a generated device moved onto its place, turned upside down within height h if flipped
+proc onto {box x y flip h} {
+    lassign $box x1 y1 x2 y2
+    if {$flip} { lassign [list [expr {$h - $y2}] [expr {$h - $y1}]] y1 y2 }
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
 # One device from its diffusion's left end; returns the right end.
 # Columns and gates go to their net's bar; - ties a dummy at the device, + leaves a gate to the caller.
 # A flipped device has its gates at the bottom.
@@ -63,23 +70,13 @@ proc dev {name type w l nf xd y cols gates {flip 0}} {
     }
     set h [expr {$type eq "sg13_lv_pmos" ? $w + 0.68 : $w + 0.55}]
     for {set k 0} {$k <= $nf} {incr k} {
-        lassign [kusl::column $type $w $l $k] x1 y1 x2 y2
-        if {$flip} { lassign [list [expr {$h - $y2}] [expr {$h - $y1}]] y1 y2 }
-        set x1 [expr {$x + $x1}]
-        set x2 [expr {$x + $x2}]
-        set y1 [expr {$y + $y1}]
-        set y2 [expr {$y + $y2}]
+        lassign [onto [kusl::column $type $w $l $k] $x $y $flip $h] x1 y1 x2 y2
         set net [lindex $cols $k]
         set ::col($name,$k) [list $x1 $y1 $x2 $y2]
         if {$net ne "-"} { stub $x1 $y1 $x2 $y2 [bar $net $name] $net }
     }
     for {set k 0} {$k < $nf} {incr k} {
-        lassign [kusl::gate $type $w $l $k] x1 y1 x2 y2
-        if {$flip} { lassign [list [expr {$h - $y2}] [expr {$h - $y1}]] y1 y2 }
-        set x1 [expr {$x + $x1}]
-        set x2 [expr {$x + $x2}]
-        set y1 [expr {$y + $y1}]
-        set y2 [expr {$y + $y2}]
+        lassign [onto [kusl::gate $type $w $l $k] $x $y $flip $h] x1 y1 x2 y2
         set ::pad($name,$k) [list $x1 $y1 $x2 $y2]
         set net [lindex $gates $k]
         if {$net eq "-"} {
