@@ -70,11 +70,14 @@ let undecided = 0
 let lo = -2500
 let hi = 2500
 
-* one read at the cell resistance rref + delta, 10 ns after release: two slope points,
-* the two ends of the range, then nine halvings (about 10 Ohm, 0.5 mV)
+* one read at the cell resistance rref + delta, 10 ns after release: two slope points, then
+* nine halvings of the range (about 10 Ohm, 0.5 mV); the range's ends are not read, so a flip
+* outside it leaves one end of the bracket unmoved, and that is an error below.
+* Steps of at most 20 ps: offset_mv at tt moved 0.002 mV from 10 ps steps, flip_ohm not at all
+* (signoff sim decision --samples 0, 2026-12-24), in 0.6 of the time.
 * DEC - REF at FIRE_B's 50% fall, OUTP - OUTN just before CLK falls
 let step = 0
-while (step lt 13) & (found eq 1)
+while (step lt 11) & (found eq 1)
   setplot const
   if step eq 0
     let delta = -200
@@ -82,19 +85,13 @@ while (step lt 13) & (found eq 1)
   if step eq 1
     let delta = 200
   end
-  if step eq 2
-    let delta = lo
-  end
-  if step eq 3
-    let delta = hi
-  end
-  if step gt 3
+  if step gt 1
     let delta = (lo + hi)/2
   end
   let rnow = rref + delta
   alterparam rcell = $&rnow
   reset
-  tran 10p 17n uic
+  tran 20p 17n uic
   meas tran vtop max v(vdd)
   let half = vtop/2
   let tclock = -1
@@ -131,15 +128,7 @@ while (step lt 13) & (found eq 1)
   if step eq 1
     let above = split
   end
-  if (step eq 2) & (dend gt -0.3)
-    let found = 0
-    echo "error: the decision does not read 0 at the low end of the search range"
-  end
-  if (step eq 3) & (dend lt 0.3)
-    let found = 0
-    echo "error: the decision does not read 1 at the high end of the search range"
-  end
-  if step gt 3
+  if step gt 1
     if abs(dend) lt 0.3
       let undecided = undecided + 1
     end
@@ -153,6 +142,10 @@ while (step lt 13) & (found eq 1)
 end
 
 setplot const
+if (found eq 1) & ((lo eq -2500) | (hi eq 2500))
+  let found = 0
+  echo "error: every read of the search gave the same decision, so the flip lies outside the search range"
+end
 if found eq 1
   let slope = (above - below)/400
   let flip_ohm = rref + (lo + hi)/2

@@ -111,10 +111,12 @@ set wr_vecnames
 dc vsw 0 1.4 2m
 wrdata latch_dc.dat v(sw) v(xsrdc.setb) v(xsrdc.rstb) v(vddg)
 
-* Transients take steps of at most 10 ps: at tt every figure agreed with 5 ps steps within 0.2%
-* (signoff sim latch at tt, 2026-12-23).
+* Transients take steps of at most 20 ps. Against 10 ps steps (signoff sim latch --samples 0,
+* 2026-12-24): sa_delay_ns and rd_delay_ns within 0.3% at tt and 0.2% at ss_cold, bad_reads equal,
+* rd_glitch_mv within 0.6 mV; the run takes 0.6 of the time. 10 ps had agreed with 5 ps within 0.2%.
 
-* bisect the balance point in the first read, cleared 1 ns before it
+* bisect the balance point in the first read, cleared 1 ns before it: 14 halvings of 80 mV
+* leave a bracket of 5 uV
 * hi is where OUTP leads by 0.3 V within 3 ns of the fire
 * Search values live in the const plot, so every new transient sees them.
 alterparam d0 = 0
@@ -123,12 +125,12 @@ setplot const
 let lo = -40m
 let hi = 40m
 let step = 0
-while step lt 30
+while step lt 14
   setplot const
   let mid = (lo + hi)/2
   alterparam vos = $&mid
   reset
-  tran 10p 5n
+  tran 20p 5n
   let np = length(time)
   let dend = v(outp)[np-1] - v(outn)[np-1]
   if dend gt 0.3
@@ -145,7 +147,7 @@ end
 setplot const
 alterparam vos = $&hi
 reset
-tran 10p 9.5n
+tran 20p 9.5n
 wrdata latch_balance.dat v(vddg) v(fire_b) v(outp) v(outn) v(xsr.setb) v(xsr.rstb) v(rd)
 
 * the sequence centred on the balance point
@@ -155,13 +157,13 @@ alterparam vos = $&mid
 alterparam d0 = 0.05
 alterparam tclr = 9e-9
 reset
-tran 10p 280n
+tran 20p 280n
 wrdata latch_centred.dat v(vddg) v(vos) v(fire_b) v(clr) v(inp) v(inn) v(outp) v(outn) v(xsr.setb) v(xsr.rstb) v(rd)
 
 * the sequence as applied
 alterparam vos = 0
 reset
-tran 10p 280n
+tran 20p 280n
 wrdata latch.dat v(vddg) v(vos) v(fire_b) v(clr) v(inp) v(inn) v(outp) v(outn) v(xsr.setb) v(xsr.rstb) v(rd)
 .endc
 .end

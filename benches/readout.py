@@ -274,7 +274,8 @@ def screen(folder, vdd, tclk):
 
 def wake(folder, vdd, tclk, step=0.5e-9, need=3):
     """wake_ns: the earliest first-edge delay T on the grid at which an AP and a P cell both read right, with the next
-    two grid steps right too, plus that AP read's RD delay."""
+    two grid steps right too, plus that AP read's RD delay. The deck ends its scan early on a look of its own; every
+    point it ran is judged here, and a grid that ends before three right points running gives no figure."""
     runs = {}
     for path in glob.glob(os.path.join(folder, "wake_*.dat")):
         match = re.fullmatch(r"wake_(ap|p)_(\d+)\.dat", os.path.basename(path))

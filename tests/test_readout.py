@@ -307,6 +307,17 @@ def test_wake_takes_the_first_read_inside_both_limits(tmp_path):
     assert figures["wake_ns"] == pytest.approx(1.5 + 2.4, abs=0.02)
 
 
+def test_wake_fails_when_the_scan_ends_before_three_right_points(tmp_path):
+    # The deck stops its scan on its own look; if that look was kinder than this judge, the grid
+    # ends with two right points, and that is no figure.
+    for picoseconds in range(1000, 2500, 500):
+        right = picoseconds >= 1500
+        write(tmp_path, f"wake_ap_{picoseconds}.dat", wake_run(picoseconds * 1e-12, right, "ap"))
+        write(tmp_path, f"wake_p_{picoseconds}.dat", wake_run(picoseconds * 1e-12, right, "p"))
+    with pytest.raises(readout.BenchError, match="3 times running"):
+        readout.wake(str(tmp_path), VDD, TCLK)
+
+
 def test_wake_fails_when_a_grid_point_lacks_its_p_run(tmp_path):
     write(tmp_path, "wake_ap_1000.dat", wake_run(1e-9, True, "ap"))
     with pytest.raises(readout.BenchError, match="missing"):
