@@ -161,7 +161,7 @@ inverter are the kit's cells, simulated from the kit's own layout, extracted.
 | readall | the checkerboard and its complement in Gray order, after a lead-in, so that every read moves RD; a read counts only if the StrongARM decides right and RD crosses to that value within its own cycle; for the slowest read it prints each stage's time after the edge (EN_B falls, FIRE_B falls, the winning StrongARM output at VDD/2, SETB or RSTB falls, RD at 50%) and the least P margin, as figures with no row | read_all_typical, read_all, read_delay, sensing_margin |
 | addrmap | four tables, bit = A0, A1, A2 and A3, every value checked: a swapped or reversed address line fails | read_address_tables |
 | screen | 7 kOhm and 10 kOhm AP cells, 5 kOhm and 4 kOhm P cells, each read normally and in its screen mode | screen_* |
-| wake | the first edge stepped from 1 to 13 ns after release on a 0.5 ns grid; the first read of an AP and of a P cell must give what every read gives (the right decision, RD right within 2.5 ns of the edge, \|DEC - REF\| of 50 mV at FIRE_B's fall), there and at the next two steps | wake_time |
+| wake | the first edge stepped from 1 ns after release on a 0.5 ns grid, up to 13 ns or until the deck sees five points running right; the first read of an AP and of a P cell must give what every read gives (the right decision, RD right within 2.5 ns of the edge, \|DEC - REF\| of 50 mV at FIRE_B's fall), there and at the next two steps, judged on every point run | wake_time |
 | energy | energy from VDD over the 32 reads of readall, bias included | energy_per_read |
 | standby | supply current asleep, averaged over the last 0.5 us of a 2 us transient | standby_current |
 | offset | the StrongARM alone, fed through 5 kOhm at the common mode that DEC and REF have at FIRE_B's fall on a P read, loaded by kusl_sr and the flip-flop, offset found by bisection; 30 fixed-seed samples; the offset at 0.25 V is printed beside it | latch_offset_sigma, latch_offset_sigma_cm025 (stretch) |
