@@ -196,12 +196,13 @@ set crow [row $y_cross sg13_lv_pmos {
     CDR 1.5 0.13 1 {VDDG VDDG} {-}
 } {0.5 0.9 0.5 0.9 0.5} 1]
 
-# Input pair A A B B B B A A (A = MINP, B = MINN) on a shared TAIL, dummies and tail halves outside
+# Input pair A A B B B B A A (A = MINP, B = MINN) on a shared TAIL, dummies and tail halves outside.
+# L 0.13 um and 2 um fingers: at L 0.26 um the pair limited the current that lifts the outputs.
 set irow [row $y_in sg13_lv_pmos {
     ITL 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
-    IDL 1.25 0.26 1 {VDDG VDDG} {-}
-    IIN 1.25 0.26 8 {TAIL XN TAIL XP TAIL XP TAIL XN TAIL} {INP INP INN INN INN INN INP INP}
-    IDR 1.25 0.26 1 {VDDG VDDG} {-}
+    IDL 2.0 0.13 1 {VDDG VDDG} {-}
+    IIN 2.0 0.13 8 {TAIL XN TAIL XP TAIL XP TAIL XN TAIL} {INP INP INN INN INN INN INP INP}
+    IDR 2.0 0.13 1 {VDDG VDDG} {-}
     ITR 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
 } {0.5 0.5 0.5 0.5}]
 
@@ -316,7 +317,9 @@ lassign $col(NRL,0) x1 y1 x2 y2
 mrect metal2 [expr {$s_xp - 0.05}] $yA_n [expr {$x2 + 0.05}] [expr {$yA_n + 0.26}] 1
 # XN's bar widened over the rail
 # Elsewhere XP carries more wire to the supplies and FIRE_B reaches INP more than INN, about 3 mV of threshold together.
-kusl::rect metal2 [mx [expr {$x2 + 0.05}]] 0.74 14.0 [expr {$yA_p + 0.26}]
+# With the input pair at L 0.13 um the threshold moved about 1 mV up; the bar reaches 0.21 um from the rail and 14.25 um
+# across (0.14 fF more on XN, about 7 mV per fF at tt) to take it back.
+kusl::rect metal2 [mx [expr {$x2 + 0.05}]] 0.71 14.25 [expr {$yA_p + 0.26}]
 
 # Bars
 pairbar OUTP OUTN $yA_p $yA_n [list $s_outp]
