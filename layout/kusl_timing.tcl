@@ -95,18 +95,25 @@ proc tm::row {name type w l nf x yref columns gates ctracks gtracks} {
         tm::via $net $x1 $t
     }
     for {set k 0} {$k < $nf} {incr k} {
-        set net [lindex $gates $k]
-        set g [dict get $gtracks $net]
         set x1 [expr {$x + 0.21 + $l / 2.0 + $k * $p + $dx}]
         set x2 [expr {$x1 + 0.26}]
+        # a gate named - joins the gate on its left in Metal1, at its stub's height, and shares its via
+        if {[lindex $gates $k] eq "-"} {
+            tm::m1 $net $sx1 $sy1 $x2 $sy2
+            continue
+        }
+        set net [lindex $gates $k]
+        set g [dict get $gtracks $net]
         # a stub covers its via and the least Metal1 area
         if {$dx > 0} {
-            set top [expr {max($y0 + 0.23, $g + 0.31)}]
-            tm::m1 $net $x1 [expr {min($g - 0.05, $top - 0.36)}] $x2 $top
+            set sy2 [expr {max($y0 + 0.23, $g + 0.31)}]
+            set sy1 [expr {min($g - 0.05, $sy2 - 0.36)}]
         } else {
-            set bot [expr {min($y0 + $gy1, $g - 0.05)}]
-            tm::m1 $net $x1 $bot $x2 [expr {max($g + 0.31, $bot + 0.36)}]
+            set sy1 [expr {min($y0 + $gy1, $g - 0.05)}]
+            set sy2 [expr {max($g + 0.31, $sy1 + 0.36)}]
         }
+        set sx1 $x1
+        tm::m1 $net $x1 $sy1 $x2 $sy2
         tm::via $net $x1 $g
     }
 }
@@ -250,7 +257,7 @@ tm::ntap 23.65 [expr {$yp + 0.5}] [dict get $lp VDDG]
 # Upper tier: clock buffers (EN_B = NAND(CLKD, RUN) as two series stacks) and the power-up clear
 set yn [dict get $up yn]
 set yp [dict get $up yp]
-set un [tracks VSS 9.8 CLKB 10.3 CLR 10.3 CLKD 10.8 EN_B 10.8 RST 11.8 CLRB 11.8]
+set un [tracks VSS 9.8 CLKB 10.3 CLR 10.3 CLKD 10.8 EN_B 10.8 CLEAR 10.8 RST 11.8 CLRB 11.8]
 set ug [tracks CLK 12.4 SLEEP 12.4 CLKB 12.9 RUN 12.9 FIRE 12.9 CLR 13.4 CLKD 13.9 CLRB 13.9]
 set upp [tracks VDDG $vddg_rail CLKB 14.85 RST 14.85 CLR 14.85 CLKD 15.35 EN_B 15.85 CLRB 16.35]
 
@@ -265,14 +272,16 @@ tm::strap RST 13.95 [list [dict get $un RST] [dict get $upp RST]]
 tm::strap EN_B 14.45 [list [dict get $un EN_B] [dict get $upp EN_B]]
 tm::strap CLR 14.95 [list [dict get $un CLR] [dict get $ug CLR] [dict get $upp CLR]]
 tm::strap CLRB 15.45 [list [dict get $un CLRB] [dict get $ug CLRB] [dict get $upp CLRB]]
-tm::row XNCLEAR sg13_lv_nmos 2 0.13 2 16.15 $yn {CLR - VSS} {FIRE CLK} $un $ug
-tm::row XNSLEEP sg13_lv_nmos 0.5 0.13 1 17.87 $yn {VSS CLRB} {SLEEP} $un $ug
-tm::row XNCLRB sg13_lv_nmos 1 0.13 1 19.08 $yn {CLRB VSS} {CLR} $un $ug
-tm::row XNCLR sg13_lv_nmos 0.3 0.3 1 20.29 $yn {VSS CLR} {CLRB} $un $ug
+# the clear stack as two 2+2 um stacks side by side, their middle nodes joined on CLEAR's bar;
+# the two CLK gates share one via, which keeps CLK's bar clear of CDOWN's via stack
+tm::row XNCLEAR sg13_lv_nmos 2 0.13 4 15.9 $yn {CLR CLEAR VSS CLEAR CLR} {FIRE CLK - FIRE} $un $ug
+tm::row XNSLEEP sg13_lv_nmos 0.5 0.13 1 18.64 $yn {VSS CLRB} {SLEEP} $un $ug
+tm::row XNCLRB sg13_lv_nmos 1 0.13 1 19.85 $yn {CLRB VSS} {CLR} $un $ug
+tm::row XNCLR sg13_lv_nmos 0.3 0.3 1 21.06 $yn {VSS CLR} {CLRB} $un $ug
 tm::row XPCLR sg13_lv_pmos 1 0.13 1 16.0 $yp {CLR VDDG} {CLRB} $upp $ug
 tm::row XPCLRB sg13_lv_pmos 0.3 0.3 1 17.43 $yp {VDDG CLRB} {CLR} $upp $ug
 kusl::rect nwell 7.9 [expr {$yp + 0.06}] 20.3 [expr {$yp + 2.68}]
-tm::ptap 21.8 10.6 [dict get $un VSS]
+tm::ptap 23.65 10.6 [dict get $un VSS]
 tm::ntap 19.3 [expr {$yp + 0.5}] $vddg_rail
 
 # FIRE from the lower tier to the clear NMOS, in one strap

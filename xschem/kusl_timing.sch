@@ -177,13 +177,13 @@ C {sg13g2_pr/cap_cmim.sym} 1120 1515 0 0 {name=CDOWN model=cap_cmim w=3u l=3u m=
 C {lab_pin.sym} 1120 1485 0 0 {name=l101 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 1120 1545 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {about 14 fF holds CLRB at VSS during the ramp} 1210 1555 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1515 0 0 {name=MNCLEAR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1515 0 0 {name=MNCLEAR l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1485 2 0 {name=l103 sig_type=std_logic lab=CLR}
 C {lab_pin.sym} 1580 1515 0 1 {name=l104 sig_type=std_logic lab=FIRE}
 C {lab_pin.sym} 1620 1545 2 0 {name=l105 sig_type=std_logic lab=CLEAR}
 C {lab_pin.sym} 1620 1515 2 0 {name=l106 sig_type=std_logic lab=VSS}
-T {overpowers MPCLR by 4:1 in drive, clears within 0.2 ns} 1690 1555 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 1715 0 0 {name=MNCLEARCK l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4+4 um stack: CLR falls fast enough on the first read after wake that CLRB reaches the SR latch before the StrongARM's output} 1690 1555 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1715 0 0 {name=MNCLEARCK l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1685 2 0 {name=l107 sig_type=std_logic lab=CLEAR}
 C {lab_pin.sym} 140 1715 0 1 {name=l108 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 180 1745 2 0 {name=l109 sig_type=std_logic lab=VSS}
