@@ -3,6 +3,7 @@ KUSL addrmap: one table for each address bit
 .include gray_address.spice
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

@@ -69,6 +69,7 @@ iacdec 0 dec dc 0 ac {acdec}
 iacref 0 ref dc 0 ac {acref}
 
 .control
+set num_threads=1
 set noaskquit
 
 * read the eight screen cases and the two margins; positive means the right decision

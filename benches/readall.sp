@@ -5,6 +5,7 @@ KUSL readall: checkerboard and its complement
 .save v(xtile.xcore.en_b) v(xtile.xcore.xsr_setb) v(xtile.xcore.xsr_rstb)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

@@ -26,6 +26,7 @@ rscrap scr_ap_drive scr_ap {rsrc}
 rscrp scr_p_drive scr_p {rsrc}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 110n uic

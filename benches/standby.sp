@@ -11,6 +11,7 @@ rscrap scr_ap 0 {rsrc}
 rscrp scr_p 0 {rsrc}
 
 .control
+set num_threads=1
 tran 1n 2u
 meas tran supply avg i(vsup) from=1.5u to=2u
 meas tran gated avg v(xtile.vddg) from=1.5u to=2u

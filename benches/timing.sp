@@ -49,6 +49,7 @@ xup_clr 0 up_clr 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 .tran 5p 36n
 
 .control
+set num_threads=1
 save clk fire fire_b rst en_b vddg up_clk up_fire up_clr up_vddg
 run
 let h = vhalf

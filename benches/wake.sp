@@ -16,6 +16,7 @@ rscrap scr_ap 0 {rsrc}
 rscrp scr_p 0 {rsrc}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * steps of at most 20 ps: wake_ns at tt moved 2 ps from 10 ps steps (signoff sim wake, 2026-12-23)
