@@ -197,14 +197,14 @@ set crow [row $y_cross sg13_lv_pmos {
 } {0.5 0.9 0.5 0.9 0.5} 1]
 
 # Input pair A A B B B B A A (A = MINP, B = MINN) on a shared TAIL, dummies and tail halves outside.
-# L 0.13 um and 2 um fingers: at L 0.26 um the pair limited the current that lifts the outputs.
+# L 0.16 um and 2 um fingers, the gate area of the 0.26 um pair: at L 0.26 um the pair limited the current that lifts the outputs.
 set irow [row $y_in sg13_lv_pmos {
     ITL 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
-    IDL 2.0 0.13 1 {VDDG VDDG} {-}
-    IIN 2.0 0.13 8 {TAIL XN TAIL XP TAIL XP TAIL XN TAIL} {INP INP INN INN INN INN INP INP}
-    IDR 2.0 0.13 1 {VDDG VDDG} {-}
+    IDL 2.0 0.16 1 {VDDG VDDG} {-}
+    IIN 2.0 0.16 8 {TAIL XN TAIL XP TAIL XP TAIL XN TAIL} {INP INP INN INN INN INN INP INP}
+    IDR 2.0 0.16 1 {VDDG VDDG} {-}
     ITR 1.5 0.13 2 {VDDG TAIL VDDG} {FIRE_B FIRE_B}
-} {0.5 0.5 0.5 0.5}]
+} {0.35 0.5 0.5 0.35}]
 
 # Cross-pair gates: OUTN at the ends, OUTP in the middle
 proc joinpads {pads} {

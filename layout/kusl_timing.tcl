@@ -242,7 +242,7 @@ tm::row XPTRIP sg13_lv_pmos 2 0.13 2 9.44 $yp {TRIPB VDDG TRIPB} {REP REP} $lp $
 tm::strap TRIPB 12.1 [list [dict get $ln TRIPB] [dict get $lg TRIPB] [dict get $lp TRIPB]]
 tm::row XNMID sg13_lv_nmos 2 0.13 2 12.8 $yn {FIRED - VSS} {TRIPB RST} $ln $lg
 tm::row XNKEEP sg13_lv_nmos 0.3 0.5 1 14.5 $yn {FIRED VSS} {FIRE_B} $ln $lg
-tm::row XPSRC sg13_lv_pmos 3.5 1 2 12.25 $yp {SRC VDDG SRC} {VBP VBP} $lp $lg
+tm::row XPSRC sg13_lv_pmos 3.3 1 2 12.25 $yp {SRC VDDG SRC} {VBP VBP} $lp $lg
 tm::strap FIRED 15.85 [list [dict get $ln FIRED] [dict get $lg FIRED] [dict get $lp FIRED]]
 tm::row XNFIREB sg13_lv_nmos 1.5 0.13 2 16.55 $yn {FIRE_B VSS FIRE_B} {FIRED FIRED} $ln $lg
 tm::row XNFIRE sg13_lv_nmos 0.5 0.13 1 18.9 $yn {VSS FIRE} {FIRE_B} $ln $lg

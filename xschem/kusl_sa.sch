@@ -20,13 +20,13 @@ C {lab_pin.sym} 140 200 0 1 {name=l2 sig_type=std_logic lab=FIRE_B}
 C {lab_pin.sym} 180 170 2 0 {name=l3 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 180 200 2 0 {name=l4 sig_type=std_logic lab=VDDG}
 T {sets the pair overdrive; 6 um so the decision keeps pace with the drawn output lines} 250 240 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MINP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MINP l=0.16u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 2 0 {name=l5 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 620 200 0 1 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 660 170 2 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 660 200 2 0 {name=l8 sig_type=std_logic lab=VDDG}
-T {L 0.13 um: at 0.26 um the pair, in series with the tail and the cross pair, set the outputs' rise (0.53 to 0.40 ns at ss_cold); 1.04 um2 for about 3.4 mV sigma of its own} 730 240 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 200 0 0 {name=MINN l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 0.16 um, 8 um: at 0.26 um the pair, in series with the tail and the cross pair, set the outputs' rise (0.53 ns at ss_cold); 1.28 um2, the gate area of the 5 um / 0.26 um pair, so its own sigma stays about 3 mV} 730 240 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 200 0 0 {name=MINN l=0.16u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 230 2 0 {name=l9 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1100 200 0 1 {name=l10 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1140 170 2 0 {name=l11 sig_type=std_logic lab=TAIL}

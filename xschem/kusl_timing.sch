@@ -69,12 +69,12 @@ C {lab_pin.sym} 1580 515 0 1 {name=l30 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 1620 485 2 0 {name=l31 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1620 515 2 0 {name=l32 sig_type=std_logic lab=VDDG}
 T {2:1 to the NMOS} 1690 555 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 715 0 0 {name=MPSRC l=1u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 715 0 0 {name=MPSRC l=1u w=6.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 745 2 0 {name=l33 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 140 715 0 1 {name=l34 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 180 685 2 0 {name=l35 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 180 715 2 0 {name=l36 sig_type=std_logic lab=VDDG}
-T {3.5 bias-diode widths give 35 uA, so the drawn replica node trips as the P read reaches its margin at every corner} 250 755 0 0 0.18 0.18 {layer=4}
+T {3.3 bias-diode widths give 33 uA: FIRE_B falls 1.35 ns after the edge at ss_cold, as the P read reaches 65 mV of margin with the faster StrongARM} 250 755 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 715 0 0 {name=MPSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 745 2 0 {name=l37 sig_type=std_logic lab=SWX}
 C {lab_pin.sym} 620 715 0 1 {name=l38 sig_type=std_logic lab=RST}
