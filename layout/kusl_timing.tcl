@@ -245,11 +245,11 @@ tm::row XNKEEP sg13_lv_nmos 0.3 0.5 1 14.5 $yn {FIRED VSS} {FIRE_B} $ln $lg
 tm::row XPSRC sg13_lv_pmos 3.3 1 2 12.25 $yp {SRC VDDG SRC} {VBP VBP} $lp $lg
 tm::strap FIRED 15.85 [list [dict get $ln FIRED] [dict get $lg FIRED] [dict get $lp FIRED]]
 tm::row XNFIREB sg13_lv_nmos 1.5 0.13 2 16.55 $yn {FIRE_B VSS FIRE_B} {FIRED FIRED} $ln $lg
-tm::row XNFIRE sg13_lv_nmos 0.5 0.13 1 18.9 $yn {VSS FIRE} {FIRE_B} $ln $lg
+tm::row XNFIRE sg13_lv_nmos 1 0.13 1 18.9 $yn {VSS FIRE} {FIRE_B} $ln $lg
 tm::row XPMID sg13_lv_pmos 2 0.13 5 16.0 $yp {VDDG FIRED VDDG FIRE_B VDDG FIRE_B} {TRIPB TRIPB FIRED FIRED FIRED} $lp $lg
 tm::strap FIRE_B 19.9 [list [dict get $ln FIRE_B] [dict get $lg FIRE_B] [dict get $lp FIRE_B]]
 tm::row XPHOLD sg13_lv_pmos 0.3 0.5 1 20.05 $yp {FIRED VDDG} {FIRE_B} $lp $lg
-tm::row XPFIRE sg13_lv_pmos 1 0.13 1 21.85 $yp {VDDG FIRE} {FIRE_B} $lp $lg
+tm::row XPFIRE sg13_lv_pmos 2 0.13 1 21.85 $yp {VDDG FIRE} {FIRE_B} $lp $lg
 kusl::rect nwell 7.2 [expr {$yp + 0.06}] 24.45 [expr {$yp + 4.68}]
 tm::ptap 20.5 0.9 $vss_rail
 tm::ntap 23.65 [expr {$yp + 0.5}] [dict get $lp VDDG]

@@ -109,13 +109,13 @@ C {lab_pin.sym} 1100 915 0 1 {name=l56 sig_type=std_logic lab=REP}
 C {lab_pin.sym} 1140 885 2 0 {name=l57 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1140 915 2 0 {name=l58 sig_type=std_logic lab=VDDG}
 T {4:1 to the NMOS sets the trip point} 1210 955 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 915 0 0 {name=MNFIRE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 915 0 0 {name=MNFIRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 885 2 0 {name=l59 sig_type=std_logic lab=FIRE}
 C {lab_pin.sym} 1580 915 0 1 {name=l60 sig_type=std_logic lab=FIRE_B}
 C {lab_pin.sym} 1620 945 2 0 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 915 2 0 {name=l62 sig_type=std_logic lab=VSS}
-T {FIRE is FIRE_B inverted, half size to spare FIRE_B: it rises about 0.1 ns after FIRE_B's fall} 1690 955 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1115 0 0 {name=MPFIRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {FIRE is FIRE_B inverted, a third of the FIRE_B driver's width: it rises soon enough that the first read after wake clears CLR, and CLRB reaches the SR latch, by the StrongARM's output} 1690 955 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1115 0 0 {name=MPFIRE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1145 2 0 {name=l63 sig_type=std_logic lab=FIRE}
 C {lab_pin.sym} 140 1115 0 1 {name=l64 sig_type=std_logic lab=FIRE_B}
 C {lab_pin.sym} 180 1085 2 0 {name=l65 sig_type=std_logic lab=VDDG}
