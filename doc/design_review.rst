@@ -8,7 +8,7 @@ while drawing the core, gave D1 to D5. A fifth, by a reviewer given only the spe
 the proposal, worked cases through the energy change and a differential set and reset (E1, E2). A sixth
 reading, of the drawn and extracted core, gave T1 to T10; the rows T1, T2, T4 to T6, T8 and T9 below are
 those that the read path's redraw answers, and their figures come from the clean-clone CI run of commit
-860b0d9 on 2026-12-23 unless they say otherwise (T3, T7 and T10, on the screens and the decision's flip,
+5c64575 on 2026-12-24 unless they say otherwise (T3, T7 and T10, on the screens and the decision's flip,
 are not built yet). Each row gives the failing case, its severity, the fix, and the
 run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the schematic; the figures of rows S and D come from
 `signoff sim` runs of signoff/kusl.toml on 2026-12-23, on the extracted core, unless they say otherwise.
@@ -186,50 +186,60 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
        the bottom row, the converter over the StrongARM, the trees straight above; the three fast leaves
        redrawn compactly. Core 7,419 to 3,986 um2; each fast net's wire before and after in Design
        failures ("Third pass"), from `make wirecap`.
-     - Row read_delay on the extracted core: met at every corner in the clean-clone CI run of 860b0d9: 1.44 ns at tt, 2.29 ns at ss_cold, 1.20 ns at ff_hot, 1.69 ns at sf_hot and 1.85 ns at fs_cold.
+     - Row read_delay on the extracted core: met at every corner in the clean-clone CI run of 5c64575: 1.37 ns at tt, 2.20 ns at ss_cold, 1.15 ns at ff_hot, 1.58 ns at sf_hot and 1.77 ns at fs_cold.
    * - T2
      - FIRE came 0.6 ns after the P read was ready at ss_cold: the trip followed REP's slow approach, and
        TRIPB, FIRED and FIRE_B added 0.5 ns.
      - Medium
      - With REP's wire cut from 12.5 to 4.3 fF and the timing block redrawn, FIRE_B falls within its
-       1.35 ns budget at ss_cold; the replica current was then set to 35 uA so that the P margin at
-       FIRE_B is 65 mV at ss_cold. The trip stage and its held stage to FIRE_B were kept: the sharper
+       1.35 ns budget at ss_cold; the replica current was then set to 35 uA, and to 33 uA once the
+       StrongARM had become faster (T9), so that the P margin at FIRE_B is 65 mV or more at ss_cold. The trip stage and its held stage to FIRE_B were kept: the sharper
        trip with one stage was not needed for the budget and was not built.
-     - readall's stage figures and row sensing_margin: FIRE_B falls 0.85 ns after the edge at tt and 1.30 ns at ss_cold; the P margin at FIRE_B is 64.9 mV at ss_cold and 59.1 to 82.8 mV over the five corners (same run).
+     - readall's stage figures and row sensing_margin: FIRE_B falls 0.90 ns after the edge at tt and 1.35 ns at ss_cold; the P margin at FIRE_B is 66.0 mV at ss_cold and 60.5 to 87.3 mV over the five corners (same run).
    * - T4
      - The StrongARM's own threshold, +6 to +8 mV, was set by its layout, and the next redraw could move
        it either way.
      - High
      - The StrongARM redrawn mirrored about its middle, strap for strap, with shield bars beside the
        output, inner-node and input bars; then each mirrored net's wire to the supplies evened out (XP
-       against XN weighed about 12 mV per fF, OUTP against OUTN about 8 mV per fF).
-     - Offset bench without mismatch (signoff sim offset --samples 0, 2026-12-23): +0.82 mV at tt,
-       +0.27 mV at ss_cold, +1.52 mV at ff_hot, from +6.05 mV; decision bench over 30 samples at tt: mean 0.52 mV, sigma 5.77 mV; the model's decision threshold 1.54 mV with the converter's V0 of -5.55 mV, a normal-mode flip at 5.96 kOhm (same run). Centring the flip and the screens on it is the next work (T3, T7, T10, not built here).
+       against XN weighed about 12 mV per fF, OUTP against OUTN about 8 mV per fF). With the input
+       pair at L 0.16 um (T9) XN's balancing bar was lengthened.
+     - Offset bench without mismatch (signoff sim offset --samples 0, 2026-12-24, on the netlist of the
+       CI run): +0.66 mV at tt, +0.12 mV at ss_cold, +1.21 mV at ff_hot, from +6.05 mV before the redraw;
+       decision bench over 30 samples at tt: sigma 5.66 mV; the model's decision threshold 2.09 mV with the converter's V0 of -5.06 mV, a normal-mode flip at 5.95 kOhm (CI run). Centring the flip and the screens on it is the next work (T3, T7, T10, not built here).
    * - T5
      - Energy per read was at its limit, 1.492 pJ at tt, much of it the clocked nets' wire.
      - Medium
      - The compact floorplan of T1; EN_B's bars in the current source shortened.
-     - Row energy_per_read: 1.051 pJ at tt (same run), within the 1.35 pJ that the plan sets on the extracted core.
+     - Row energy_per_read: 1.053 pJ at tt (same run), within the 1.35 pJ that the plan sets on the extracted core.
    * - T6
      - CI was over its 30-minute aim (35 min on 8 cores).
      - Low
-     - The redrawn core's extracted netlist is smaller and its runs shorter; no bench was shortened.
-     - The clean-clone run of 860b0d9 (.ci/run with an empty HOME) took 35 min 10 s on 8 cores: still over the aim. The decision, latch, offset and model benches' 30-sample runs and the wake bench's 50 transients a corner are the long parts; none was shortened in this round.
+     - The redrawn core's extracted netlist is smaller and its runs shorter. Then the benches whose
+       figures did not need their length were shortened (Design failures, "Fourth pass"): the latch and
+       decision benches at 20 ps steps, the latch's balance search to 14 halvings, the decision's search
+       without its two end reads, the wake scan ended after five right points running.
+     - The clean-clone run of 5c64575 (.ci/run with an empty HOME) took 22 min 35 s on 8 cores, the tile's spec check 1,084 s of it, against 35 min 10 s for 860b0d9.
    * - T8
      - The sensing margin was read at FIRE's rise, 0.17 to 0.25 ns after the StrongARM fires on FIRE_B's
        fall.
      - Medium
      - FIRE_B is a labelled port of the core, and every figure taken where the StrongARM fires (readall,
        screen, wake, core, decision, frontend, sweep and the model) is read at FIRE_B's 50% fall.
-     - Rows sensing_margin and core_margin: sensing_margin 59.1 mV (fs_cold) to 82.8 mV, core_margin 59.4 to 83.4 mV (same run).
+     - Rows sensing_margin and core_margin: sensing_margin 60.5 mV (fs_cold) to 87.3 mV, core_margin 60.8 to 87.8 mV (same run).
    * - T9
      - The stage budgets did not add up against the wire budgets, and the first read after wake also
        waits for CLRB.
      - Medium
      - Budgets of 0.25, 1.35, 0.45 and 0.45 ns at ss_cold, 2.25 ns in all; the nets held to their wire budgets
        where the drawing allowed. The clear stays in the timing block, and CLR runs under the StrongARM
-       to the SR latch (14.4 fF against 10).
-     - readall's stage figures at ss_cold: EN_B 0.21 ns, FIRE_B 1.30 ns, the winning StrongARM output 1.82 ns, SETB or RSTB 2.14 ns, RD 2.29 ns (same run): EN_B and FIRE_B within their budgets, the StrongARM (0.52 ns) and the SR latch with RD (0.48 ns) over their 0.45 ns, 2.29 ns in all against 2.25 ns; on the list of open items as stage_budgets. On the first read after wake at ss_cold (first edge
-       9 ns after release, a scratch copy of the wake deck with CLRB saved, 2026-12-23, before the SR
-       latch's resize) CLRB rises
-       0.04 ns before the StrongARM's output crosses VDD/2.
+       to the SR latch (15.8 fF against 10). The StrongARM's input pair, which starved it at L 0.26 um,
+       at L 0.16 um and 8 um a side (the same gate area); the replica at 33 uA; the power-up clear's
+       stack at 4 + 4 um and the FIRE inverter at 1 and 2 um, so that CLR clears sooner on the first
+       read after wake (Design failures, "Fourth pass").
+     - readall's stage figures at ss_cold: EN_B 0.21 ns, FIRE_B 1.35 ns, the winning StrongARM output 1.78 ns (0.43 after FIRE_B), SETB or RSTB 2.06 ns, RD 2.20 ns (0.43 after the StrongARM's output) (same run): every stage within its budget, 2.20 ns in all against 2.25 ns.
+       On the first read after wake, at the first edge that wake_time takes (scratch copies of the wake
+       deck that save CLRB, on the netlist of the CI run, 2026-12-24; the bench cannot save CLRB, whose
+       name the extracted core and the schematic do not share), CLRB rises before the StrongARM's output
+       crosses VDD/2 by 0.060 ns at tt, 0.071 at ff_hot, 0.001 at sf_hot, 0.101 at fs_cold and 0.118 ns
+       at ss_cold: met, by 1 ps only at sf_hot.

@@ -37,33 +37,33 @@ with their reasons, in `signoff/pending`. `python3 doc/results.py VALUES.csv` wr
 |---|---|---|---|---|---|---|---|---|---|
 | read_all_typical | ≥ 32 | bits | 32 |  |  |  |  | extracted | met |
 | read_all | ≥ 32 | bits | 32 | 32 | 32 | 32 | 32 | extracted | met |
-| read_delay | ≤ 2.5 | ns | 1.442 | 2.293 | 1.198 | 1.689 | 1.851 | extracted | met |
-| sensing_margin | ≥ 50 | mV | 66.25 | 64.87 | 82.84 | 62.45 | 59.15 | extracted | met |
-| latch_offset_sigma | ≤ 10 | mV | 4.561 |  |  |  |  | extracted | met |
-| wake_time | ≤ 15 | ns | 3.173 | 10.48 | 2.54 | 5.429 | 4.96 | extracted | met |
-| energy_per_read | ≤ 1.5 | pJ | 1.051 |  |  |  |  | extracted | met |
-| standby_current | ≤ 50 | nA |  |  | 20.77 |  |  | extracted | met |
+| read_delay | ≤ 2.5 | ns | 1.369 | 2.204 | 1.153 | 1.585 | 1.766 | extracted | met |
+| sensing_margin | ≥ 50 | mV | 68.72 | 65.99 | 87.33 | 64.09 | 60.53 | extracted | met |
+| latch_offset_sigma | ≤ 10 | mV | 4.236 |  |  |  |  | extracted | met |
+| wake_time | ≤ 15 | ns | 3.114 | 8.968 | 2.443 | 5.382 | 4.926 | extracted | met |
+| energy_per_read | ≤ 1.5 | pJ | 1.053 |  |  |  |  | extracted | met |
+| standby_current | ≤ 50 | nA |  |  | 20.73 |  |  | extracted | met |
 | screen_ap_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_ap_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
-| model_margin_agreement | ≤ 15 | % | 0.661 |  |  |  |  | model on the extracted core | met |
-| model_fail_rate | ≤ 10 | % | 6.44 |  |  |  |  | model on the extracted core | met (stretch) |
+| model_margin_agreement | ≤ 15 | % | 0.1856 |  |  |  |  | model on the extracted core | met |
+| model_fail_rate | ≤ 10 | % | 6.501 |  |  |  |  | model on the extracted core | met (stretch) |
 | scan_bench | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_reset | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_routed | ≤ 0 |  | 0 |  |  |  |  | routed, OpenROAD | met |
 | scan_setup_slack | ≥ 0 | ns | 2.067 |  |  |  |  | routed, OpenROAD | met |
 | scan_hold_slack | ≥ 0 | ns | 0.0892 |  |  |  |  | routed, OpenROAD | met |
 | read_address_tables | ≥ 64 | bits | 64 |  |  |  |  | extracted | met |
-| converter_loop_gain | ≤ 0.9 |  | 0.7331 | 0.8171 | 0.692 | 0.7236 | 0.7943 | extracted | met |
-| loop_gain_read_state | ≥ 20 | uA | 39.16 | 37.28 | 39.86 | 38.69 | 37.83 | extracted | met |
+| converter_loop_gain | ≤ 0.9 |  | 0.733 | 0.8171 | 0.6915 | 0.7235 | 0.7943 | extracted | met |
+| loop_gain_read_state | ≥ 20 | uA | 39.16 | 37.28 | 39.88 | 38.69 | 37.83 | extracted | met |
 | latch_small_inputs | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | latch_small_inputs_mismatch | ≤ 0 |  | 0 |  |  |  |  | extracted | met |
-| decision_offset_sigma | ≤ 7.2 | mV | 5.767 |  |  |  |  | extracted | met |
-| latch_offset_sigma_cm025 | ≤ 10 | mV | 4.686 |  |  |  |  | extracted | met (stretch) |
-| reference_balance | ≥ -5 and ≤ 5 | fF | -1.091 | -2.235 | -0.8072 | -2.186 | -1.54 | extracted | met |
+| decision_offset_sigma | ≤ 7.2 | mV | 5.66 |  |  |  |  | extracted | met |
+| latch_offset_sigma_cm025 | ≤ 10 | mV | 4.388 |  |  |  |  | extracted | met (stretch) |
+| reference_balance | ≥ -5 and ≤ 5 | fF | -1.044 | -2.191 | -0.8037 | -2.14 | -1.495 | extracted | met |
 
-Figures: the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 860b0d9, 35 min 10 s on 8 cores), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 59.4 mV (fs_cold) to 83.4 mV (ff_hot) in the same run; every sign-off item of both configurations met.
+Figures: the clean-clone CI run of 2026-12-24 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 5c64575, 22 min 35 s on 8 cores), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 60.8 mV (fs_cold) to 87.8 mV (ff_hot) in the same run; every sign-off item of both configurations met.
 
 ## Use
 
@@ -105,7 +105,7 @@ Run the margin-scan sequencer's Icarus bench and reset test, and the stock OpenR
 A read takes one clock cycle (tclk = 10 ns). While CLK is low, DEC and REF are held at VSS and the
 StrongARM is reset. When CLK rises, about 40 uA flows into the converter, which turns the difference
 between the selected cell and the reference into DEC - REF (positive for an antiparallel cell). A
-replica of the reference branch fires the StrongARM as FIRE_B falls, about 0.85 ns after the edge (1.30 ns
+replica of the reference branch fires the StrongARM as FIRE_B falls, about 0.90 ns after the edge (1.35 ns
 at ss_cold), and the SR latch writes RD. Sensing margins are read at FIRE_B's 50% fall. FIRED then holds itself until CLK falls and cuts the replica's current, and once
 the SR latch has taken the read, RUN falls and turns the current source off for the rest of CLK high.
 The flip-flop presents read n at Q after edge n + 1.
@@ -137,11 +137,11 @@ from its extracted layout. The tile's pins are VDD VSS SLEEP IBIAS CLK A3..A0 SC
 | A3..A0 | in | address; change only while CLK is low, at least 2 ns before the rising edge |
 | SCR_AP | in | 1 raises the reference to about 8.4 kOhm (antiparallel screen) |
 | SCR_P | in | 1 lowers the reference to about 4.5 kOhm (parallel screen) |
-| RD | out | read data, written by every read about 1.44 ns after the rising edge at tt and 2.29 ns at ss_cold |
+| RD | out | read data, written by every read about 1.37 ns after the rising edge at tt and 2.20 ns at ss_cold |
 | Q | out | RD registered on the next rising edge |
 
 After SLEEP falls, CLR holds RD at 0 until the first read fires, and the first rising edge may come
-1.5 ns after release at tt and ff_hot, 2.5 ns at fs_cold, 3 ns at sf_hot and 8 ns at ss_cold (the wake bench's grid; wake_time in the results for every corner). A cell reads 1 in normal mode above the 5.71 kOhm reference.
+1.5 ns after release at tt and ff_hot, 2.5 ns at fs_cold, 3 ns at sf_hot and 6.5 ns at ss_cold (the wake bench's grid; wake_time in the results for every corner). A cell reads 1 in normal mode above the 5.71 kOhm reference.
 In antiparallel-screen mode a cell that reads 0 is marginal, and in parallel-screen mode a cell that reads 1 is.
 Both screen pins high is not a use; the tile then reads against about 6 kOhm and nothing is harmed.
 

@@ -54,7 +54,7 @@ Q        ==========================X====================  (read n, after edge n+
 While CLK is low, DEC and REF are held at VSS and the StrongARM is reset. At the rising edge the
 clocked source drives about 40 uA, topped up by a charge reservoir, into the converter, which splits
 DEC and REF by the difference between the selected cell and the reference. A replica of the reference
-branch fires the StrongARM as FIRE_B falls (about 0.85 ns after the edge at tt, 1.30 ns at ss_cold), the SR
+branch fires the StrongARM as FIRE_B falls (about 0.90 ns after the edge at tt, 1.35 ns at ss_cold), the SR
 latch writes RD,
 and once it has done so the source turns off for the rest of CLK high. Q shows read n after edge n+1;
 a sequencer that drives A on the falling edge takes read n's Q at edge n+2.
@@ -62,12 +62,12 @@ a sequencer that drives A on the falling edge takes read n's Q at edge n+2.
 ![two reads](read_tt.png)
 
 Two reads at tt on the extracted core (reads 7 and 8 of the readall bench's checkerboard, from the energy
-bench's waveforms in the clean-clone CI run of 860b0d9, 2026-12-23; drawn by `doc/read_plot.py`).
+bench's waveforms in the clean-clone CI run of 5c64575, 2026-12-24; drawn by `doc/read_plot.py`).
 
 ![DEC - REF against the cell](margin_corners.png)
 
 DEC - REF at FIRE_B's fall against the read cell's resistance at the five corners, on the extracted core
-(`make curves`: the sweep bench on commit 05fd1e3, whose core is that of the CI run above, 2026-12-23).
+(`make curves`: the sweep bench on commit 5c64575, the core of the CI run above, 2026-12-24).
 The P side (4 kOhm) sets the sensing margin: 59 mV at fs_cold to 83 mV at ff_hot.
 
 ## Wake sequence
@@ -86,9 +86,9 @@ holds RD at 0 until the first read fires, VBP is held at VSS for about 1 ns and 
 below, and the first rising edge may come at T_min after release: the earliest point of a 0.5 ns grid
 at which the first read of an antiparallel and of a parallel cell gives what every read gives (the right
 bit within 2.5 ns of the edge, |DEC - REF| of 50 mV at FIRE_B's fall), with the next two grid points right too.
-At tt the first edge may come 1.5 ns after release and the bit is at RD 3.17 ns after release; at
-ff_hot 2.54 ns, at fs_cold 4.96 ns, at sf_hot 5.43 ns and at ss_cold 10.48 ns (wake bench in the
-clean-clone CI run of 2026-12-23). At ss_cold the first edge must wait 8 ns: VBP settles from below
+At tt the first edge may come 1.5 ns after release and the bit is at RD 3.11 ns after release; at
+ff_hot 2.44 ns, at fs_cold 4.93 ns, at sf_hot 5.38 ns and at ss_cold 8.97 ns (wake bench in the
+clean-clone CI run of 2026-12-24). At ss_cold the first edge must wait 6.5 ns: VBP settles from below
 after its clamp is released, so the first reads fire late and their RD comes more than 2.5 ns after
 the edge until then.
 
@@ -98,33 +98,33 @@ the edge until then.
 |---|---|---|---|---|---|---|---|---|---|
 | read_all_typical | ≥ 32 | bits | 32 |  |  |  |  | extracted | met |
 | read_all | ≥ 32 | bits | 32 | 32 | 32 | 32 | 32 | extracted | met |
-| read_delay | ≤ 2.5 | ns | 1.442 | 2.293 | 1.198 | 1.689 | 1.851 | extracted | met |
-| sensing_margin | ≥ 50 | mV | 66.25 | 64.87 | 82.84 | 62.45 | 59.15 | extracted | met |
-| latch_offset_sigma | ≤ 10 | mV | 4.561 |  |  |  |  | extracted | met |
-| wake_time | ≤ 15 | ns | 3.173 | 10.48 | 2.54 | 5.429 | 4.96 | extracted | met |
-| energy_per_read | ≤ 1.5 | pJ | 1.051 |  |  |  |  | extracted | met |
-| standby_current | ≤ 50 | nA |  |  | 20.77 |  |  | extracted | met |
+| read_delay | ≤ 2.5 | ns | 1.369 | 2.204 | 1.153 | 1.585 | 1.766 | extracted | met |
+| sensing_margin | ≥ 50 | mV | 68.72 | 65.99 | 87.33 | 64.09 | 60.53 | extracted | met |
+| latch_offset_sigma | ≤ 10 | mV | 4.236 |  |  |  |  | extracted | met |
+| wake_time | ≤ 15 | ns | 3.114 | 8.968 | 2.443 | 5.382 | 4.926 | extracted | met |
+| energy_per_read | ≤ 1.5 | pJ | 1.053 |  |  |  |  | extracted | met |
+| standby_current | ≤ 50 | nA |  |  | 20.73 |  |  | extracted | met |
 | screen_ap_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_ap_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
-| model_margin_agreement | ≤ 15 | % | 0.661 |  |  |  |  | model on the extracted core | met |
-| model_fail_rate | ≤ 10 | % | 6.44 |  |  |  |  | model on the extracted core | met (stretch) |
+| model_margin_agreement | ≤ 15 | % | 0.1856 |  |  |  |  | model on the extracted core | met |
+| model_fail_rate | ≤ 10 | % | 6.501 |  |  |  |  | model on the extracted core | met (stretch) |
 | scan_bench | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_reset | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_routed | ≤ 0 |  | 0 |  |  |  |  | routed, OpenROAD | met |
 | scan_setup_slack | ≥ 0 | ns | 2.067 |  |  |  |  | routed, OpenROAD | met |
 | scan_hold_slack | ≥ 0 | ns | 0.0892 |  |  |  |  | routed, OpenROAD | met |
 | read_address_tables | ≥ 64 | bits | 64 |  |  |  |  | extracted | met |
-| converter_loop_gain | ≤ 0.9 |  | 0.7331 | 0.8171 | 0.692 | 0.7236 | 0.7943 | extracted | met |
-| loop_gain_read_state | ≥ 20 | uA | 39.16 | 37.28 | 39.86 | 38.69 | 37.83 | extracted | met |
+| converter_loop_gain | ≤ 0.9 |  | 0.733 | 0.8171 | 0.6915 | 0.7235 | 0.7943 | extracted | met |
+| loop_gain_read_state | ≥ 20 | uA | 39.16 | 37.28 | 39.88 | 38.69 | 37.83 | extracted | met |
 | latch_small_inputs | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | latch_small_inputs_mismatch | ≤ 0 |  | 0 |  |  |  |  | extracted | met |
-| decision_offset_sigma | ≤ 7.2 | mV | 5.767 |  |  |  |  | extracted | met |
-| latch_offset_sigma_cm025 | ≤ 10 | mV | 4.686 |  |  |  |  | extracted | met (stretch) |
-| reference_balance | ≥ -5 and ≤ 5 | fF | -1.091 | -2.235 | -0.8072 | -2.186 | -1.54 | extracted | met |
+| decision_offset_sigma | ≤ 7.2 | mV | 5.66 |  |  |  |  | extracted | met |
+| latch_offset_sigma_cm025 | ≤ 10 | mV | 4.388 |  |  |  |  | extracted | met (stretch) |
+| reference_balance | ≥ -5 and ≤ 5 | fF | -1.044 | -2.191 | -0.8037 | -2.14 | -1.495 | extracted | met |
 
-Figures: the clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 860b0d9, 35 min 10 s on 8 cores), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 59.4 mV (fs_cold) to 83.4 mV (ff_hot) in the same run; every sign-off item of both configurations met.
+Figures: the clean-clone CI run of 2026-12-24 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 5c64575, 22 min 35 s on 8 cores), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 60.8 mV (fs_cold) to 87.8 mV (ff_hot) in the same run; every sign-off item of both configurations met.
 
 ## Production screens
 
@@ -150,35 +150,36 @@ the extracted core at tt, made by its own command (`python3 -m model`, the sign-
 - The converter's law at FIRE_B's fall, V(DEC) - V(REF) = V0 + K [f(R_cell) - f(R_ref)] with
   f(R) = R (1 - e^(-a/R)), each leg's RC charge curve up to a firing time that does not depend on the cell
   (derived in the docstring of `model/law.py`), fitted on reads at 4.47, 5, 7 and 8.4 kOhm and 5.71 kOhm
-  +-200 Ohm: K = 89.5 uA, a = 6.71 kOhm, V0 = -5.55 mV, 0.03 mV rms. At 4 and 10 kOhm, which the fit never
-  sees, it predicts 67.8 and 78.5 mV against the transistors' 68.0 and 79.0 mV: 0.66 % (row
-  model_margin_agreement, at most 15 %). A linear law would miss by 27.7 %.
+  +-200 Ohm: K = 87.6 uA, a = 7.11 kOhm, V0 = -5.06 mV, 0.02 mV rms. At 4 and 10 kOhm, which the fit never
+  sees, it predicts 70.3 and 84.5 mV against the transistors' 70.4 and 84.6 mV: 0.19 % (row
+  model_margin_agreement, at most 15 %). A linear law would miss by 27.4 %.
 - The decision offset of converter and StrongARM together, referred to DEC - REF, over 30 fixed-seed
-  mismatch samples: mean 0.52 mV, sigma 5.2 mV; without mismatch the decision flips at 1.54 mV of split,
-  a normal-mode flip at 5.96 kOhm.
+  mismatch samples: mean 1.76 mV, sigma 5.1 mV; without mismatch the decision flips at 2.09 mV of split,
+  a normal-mode flip at 5.95 kOhm.
 - The latch's input-referred noise, an estimate from .noise at the StrongARM's balanced point
-  (ngspice has no periodic noise analysis): 4.2 mV rms.
+  (ngspice has no periodic noise analysis): 7.2 mV rms, up from 4.2 mV with the input pair at L 0.26 um
+  (Design failures, "Fourth pass").
 - The per-bit read-failure rate over the specification's MTJ spread, the cell and the four reference
-  junctions drawn together (400,000 draws, fixed seed), offset and noise included: 6.44 % (P cells
-  9.35 %, AP cells 3.53 %; row model_fail_rate, stretch, below 10 %). With an ideal comparator the rate
-  is 6.32 %: the junctions' spread sets the floor, not the circuit.
-- The screens under the same spread: the antiparallel screen (flip at 8.74 kOhm) flags 1.8 % of good
-  cells (10 kOhm or more) and passes 0.39 % of weak ones (7 kOhm or less); the parallel screen (flip at
-  4.80 kOhm) flags 1.2 % of good cells (4 kOhm or less) and passes 11.5 % of weak ones (5 kOhm or more),
+  junctions drawn together (400,000 draws, fixed seed), offset and noise included: 6.50 % (P cells
+  9.32 %, AP cells 3.68 %; row model_fail_rate, stretch, below 10 %). With an ideal comparator the rate
+  is 6.37 %: the junctions' spread sets the floor, not the circuit.
+- The screens under the same spread: the antiparallel screen (flip at 8.73 kOhm) flags 2.3 % of good
+  cells (10 kOhm or more) and passes 0.49 % of weak ones (7 kOhm or less); the parallel screen (flip at
+  4.78 kOhm) flags 1.3 % of good cells (4 kOhm or less) and passes 11.8 % of weak ones (5 kOhm or more),
   since its flip sits close to the 5 kOhm weak case.
 
 ![model law](model_law.png)
 
-Transistor splits at FIRE against the fitted law, fitted points and held-out points apart. This plot
-and the drift plot below were drawn by `make model-plots` on the drawn core before its redraw, with
-splits read at FIRE's rise; they were not drawn again for the redrawn core.
+Transistor splits at the firing instant (FIRE_B's 50% fall; the model calls it FIRE) against the fitted
+law, fitted points and held-out points apart. This plot and the drift plot below were drawn by
+`make model-plots` on commit 5c64575, the core of the CI run above (2026-12-24).
 
 NBTI: the converter's cross-coupled pair ages asymmetrically when one value is read most of the time.
 In an all-1 read pattern (the asymmetric case of "Reliability analysis of spin transfer torque based
 look up tables under process variations and NBTI aging", section 5.1.2) the pair device that drives
-DEC is stressed 32 % of the cycle at a mean Vsg of 526 mV, the REF-side device 18 % at 518 mV. The model
+DEC is stressed 32 % of the cycle at a mean Vsg of 524 mV, the REF-side device 17 % at 519 mV. The model
 raises the DEC-side device's threshold by a source in series with its gate (0 to 50 mV) and reads the
-failure rate again: 6.1 % at 10 mV, 6.8 % at 20 mV, 8.6 % at 30 mV, 11.3 % at 40 mV and 14.8 % at
+failure rate again: 6.2 % at 10 mV, 6.9 % at 20 mV, 8.7 % at 30 mV, 11.5 % at 40 mV and 15.1 % at
 50 mV, the antiparallel bits the ones that suffer. The drift expected after ten years at 85 °C is
 not given here: section 5.1's model (its eq. 10) takes its constants from another paper that is not at
 hand, and none were assumed; the model computes the drift from such constants when they are given
@@ -187,7 +188,7 @@ hand, and none were assumed; the model computes the drift from such constants wh
 ![failure rate against drift](model_nbti.png)
 
 Figures of this section: the model bench at tt on the extracted core in the clean-clone CI run of
-860b0d9 (2026-12-23, 42 ngspice runs, 30 mismatch samples).
+5c64575 (2026-12-24, 42 ngspice runs, 30 mismatch samples).
 
 ## Layout
 

@@ -315,3 +315,58 @@ their own drive sets the edge, not SETB's wire; a larger pair loads OUTP and slo
 pull-up 4 um, the RD pull-down 2 um a finger (less gate on SETB). 0.47 ns (1.008 less 0.537), sr_gap_mv
 34.8 against 33.6 before. Still open: the wire of SETB, RSTB, Q and QB, unchanged, as the DONE gate sits
 inside SETB's and RSTB's runs already, and the 0.45 ns budget.
+
+## Fourth pass: stage budgets, the first read's clear, CI time
+
+Figures in this section come from `signoff sim signoff/kusl.toml BENCH --corner C` runs of 2026-12-24
+on the extracted core (`--samples 0` unless a sigma is given), and from scratch copies of their run
+folders where a device was resized in the extracted netlist to see its share (named so below).
+
+**The StrongARM was slow because its input pair starved it.** The third attempt at the 0.45 ns budget
+from FIRE_B's fall to the winning output at ss_cold (the first two were the redraw and the 1.67 times tail
+of "Third pass"), a study on scratch copies of the extracted leaf (drawn by a helper in its own copy): at
+L 0.26 um the pair sat in series with the tail and the PMOS cross pair and set the current that lifts both
+outputs, which is why a larger tail gave only 8%. The output load was the other share (the leaf's own
+16.4 fF of OUTP and OUTN wire is about 128 ps of the 0.53 ns); both cross pairs were already near their
+best sizes. The SR latch with RD (0.46 ns) mostly waited for OUTP to climb through its skewed gate's
+switching point, so it speeds up with the StrongARM. Fix, first cut: the pair at L 0.13 um and 8 um a
+side in the same drawn row: 0.41 and 0.39 ns at ss_cold (latch bench), threshold +0.90 mV at tt. But its
+gate area fell from 1.3 to 1.04 um2, and the decision bench over 30 fixed-seed samples at tt gave
+7.42 mV sigma against the 7.2 mV row (its samples are drawn afresh when the netlist changes, and the old
+pair gave 5.77 mV on the same bench). Fix: L 0.16 um and 8 um, the old pair's gate area, with the tail
+halves 0.15 um closer to the dummies to keep the row's width: the StrongARM 0.43 ns and RD 0.43 ns after it
+at ss_cold (readall), latch_offset_sigma 4.24 mV and decision_offset_sigma 6.00 mV over 30 samples at tt,
+threshold +0.66 mV at tt (offset bench). The model's noise estimate (.noise at the StrongARM's balanced point) rose
+from 4.2 to 7.2 mV rms with the shorter pair; the model's failure rate moved from 6.44 to 6.50 % against
+6.37 % with an ideal comparator (model bench in the clean-clone CI runs of 860b0d9 and 5c64575). Not
+looked into further: noise has no row of its own, and the margins are 60 mV or more.
+
+**FIRE_B then came a little early.** With the faster StrongARM the P margin at FIRE_B's fall was
+64.1 mV at ss_cold, under the plan's 65 to 75 mV at the slowest corner. Fix: the replica mirror from 7 to
+6.6 um (35 to 33 uA): FIRE_B 1.35 ns after the edge at ss_cold, P margin 65.9 mV, read delay 2.20 ns
+(readall). 6.8 um gave 65.0 mV.
+
+**On the first read after wake CLRB reached the SR latch after the StrongARM's output.** A scratch copy of
+the wake deck that saves the SR latch's CLRB (the extracted core's name for it, which the schematic does
+not have, so the bench itself cannot save it): at sf_hot, at the first edge that wake_time takes, CLRB
+rose 0.07 ns after the winning output crossed VDD/2, so the first set waited for the clear. Cause: CLR is
+cleared by FIRE over CLK through a 2 + 2 um NMOS stack that fights the latch's 1 um PMOS and discharges
+CLR's power-up MIM capacitor (and about 15 fF of wire), and FIRE came from a half-size inverter; the
+slow NMOS at sf_hot is the worst case. Attempts on scratch copies of the extracted netlist at sf_hot, with the StrongARM as it was: the CLRB inverter in the SR latch at twice its width moved CLRB 0.04 ns earlier, still 0.03 ns late; the clear stack at 4 + 4 um put CLRB 0.09 ns ahead, and was drawn (by a helper). With the faster StrongARM above, CLRB was 0.05 ns late again. Then: the clear stack gated by FIRED instead of FIRE put it 0.09 ns ahead, but FIRE_B fell 19 ps later, as FIRED drives the FIRE_B driver; the FIRE inverter at 1 and 2 um instead of 0.5 and 1 um put it just ahead, for 2 ps on FIRE_B. Fix: the 4 + 4 um stack and the 1 and 2 um FIRE inverter. At the first edge that wake_time takes, CLRB now rises 0.060 ns before the StrongARM's output at tt, 0.071 at ff_hot, 0.001 at sf_hot, 0.101 at fs_cold and 0.118 ns at ss_cold (scratch wake runs of the final netlist). sf_hot is met by 1 ps only; a 3 and
+1.5 um FIRE inverter gave 0.027 ns there, but FIRE_B fell 4 ps later on the first read at ss_cold, which
+would put readall's FIRE_B (1.349 ns) over its 1.35 ns budget (estimated, not run).
+
+**CI took 35 minutes.** The spec check of the clean-clone run of 860b0d9 spent 14,100 s of run time
+on 8 cores: latch 4,620, decision 3,130, wake 2,480, offset 920, readall 900, frontend 470, model 460,
+addrmap 440 s, the rest less. None of the long ones needed its length:
+- latch: steps of at most 20 ps instead of 10 ps (sa_delay_ns and rd_delay_ns within 0.3% at tt and 0.2%
+  at ss_cold, bad_reads equal, rd_glitch_mv within 0.6 mV), and its balance search 14 halvings of 80 mV
+  instead of 30 (a 5 uV bracket). A run takes 74 s instead of 138 s at tt.
+- decision: steps of at most 20 ps (offset_mv at tt moved 0.002 mV, flip_ohm not at all), and no reads
+  at the two ends of its search range, which told nothing that an unmoved end of the bracket does not:
+  65 s a run instead of 107 s, and over 30 samples at tt the same 5.77 mV sigma on the old StrongARM.
+- wake: the scan ends once five grid points running look right in the deck; readout.py still judges
+  every point that ran, and a grid that ends before three right points running gives no figure (a test
+  holds it): 81 s instead of about 500 s at tt, wake_ns unchanged at tt (3.17 ns) and ss_cold (10.48 ns).
+The spec check of the whole configuration then took 8,700 s of run time (a local run of 2026-12-24), and
+the clean-clone CI run of 5c64575 took 22 min 35 s on 8 cores, 1,084 s of it the tile's spec check.
