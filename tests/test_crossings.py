@@ -31,7 +31,7 @@ def bench_run(spec, bench, corner, run_log, post_log=None):
     if run_log is not None:
         write(os.path.join(folder, "run.log"), run_log)
     if post_log is not None:
-        write(os.path.join(folder, "post.log.cmd"), "cd /work/main && python3 benches/post.py\n")
+        write(os.path.join(folder, "post.log.cmd"), "cd project && python3 benches/post.py\n")
         write(os.path.join(folder, "post.log"), post_log)
 
 
