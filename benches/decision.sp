@@ -67,8 +67,9 @@ setplot const
 let rref = 2*4e3*10e3/14e3
 let found = 1
 let undecided = 0
-let lo = -2500
-let hi = 2500
+let span = 2500
+let lo = -span
+let hi = span
 
 * one read at the cell resistance rref + delta, 10 ns after release: two slope points, then
 * nine halvings of the range (about 10 Ohm, 0.5 mV); the range's ends are not read, so a flip
@@ -142,7 +143,7 @@ while (step lt 11) & (found eq 1)
 end
 
 setplot const
-if (found eq 1) & ((lo eq -2500) | (hi eq 2500))
+if (found eq 1) & ((lo eq -span) | (hi eq span))
   let found = 0
   echo "error: every read of the search gave the same decision, so the flip lies outside the search range"
 end

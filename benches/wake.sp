@@ -33,49 +33,35 @@ while (picoseconds <= 13000) & (running lt 5)
   alterparam tfirst_ps = $&picoseconds
   set tag = $&picoseconds
   let stop = 12.1e-9 + picoseconds*1e-12 + 1.05e-8
-  let right = 1
-
-  * antiparallel cell: RD must rise
-  alterparam bits = 1
-  reset
-  tran 20p $&stop uic
-  wrdata wake_ap_{$tag}.dat v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire_b) v(xtile.xcore.outp) v(xtile.xcore.outn)
-  meas tran vtop max v(vdd)
-  let half = vtop/2
-  let tedge = -1
-  let tfb = -1
-  let vrd = -100
-  let vdec = -100
-  let vref = 100
-  meas tran tedge when v(clk)=$&half rise=1
-  meas tran tfb when v(xtile.fire_b)=$&half fall=1 td=$&tedge
-  let tlook = tedge + 2.5e-9
-  meas tran vrd find v(rd) at=$&tlook
-  meas tran vdec find v(xtile.dec) at=$&tfb
-  meas tran vref find v(xtile.ref) at=$&tfb
-  let ok = (tedge gt 0) & (tfb gt tedge) & (vrd gt half) & (vdec - vref ge 0.05)
-  set okv = "$&ok"
-
-  * parallel cell: the latch must reset with REF above DEC
-  alterparam bits = 0
-  reset
-  tran 20p $&stop uic
-  wrdata wake_p_{$tag}.dat v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire_b) v(xtile.xcore.outp) v(xtile.xcore.outn)
-  meas tran vtop max v(vdd)
-  let half = vtop/2
-  let tedge = -1
-  let tfb = -1
-  let vrd = 100
-  let vdec = 100
-  let vref = -100
-  meas tran tedge when v(clk)=$&half rise=1
-  meas tran tfb when v(xtile.fire_b)=$&half fall=1 td=$&tedge
-  let tlook = tedge + 2.5e-9
-  meas tran vrd find v(rd) at=$&tlook
-  meas tran vdec find v(xtile.dec) at=$&tfb
-  meas tran vref find v(xtile.ref) at=$&tfb
-  let ok = $okv & (tedge gt 0) & (tfb gt tedge) & (vrd lt half) & (vref - vdec ge 0.05)
-  set okv = "$&ok"
+  * the antiparallel cell (sign +1), whose read must raise RD, then the parallel cell (sign -1),
+  * which must leave the cleared RD low with REF above DEC; the sentinels fail the look
+  set okv = 1
+  let cellsign = 1
+  foreach kind ap p
+    setplot const
+    let cellbits = (cellsign + 1)/2
+    alterparam bits = $&cellbits
+    reset
+    tran 20p $&stop uic
+    wrdata wake_{$kind}_{$tag}.dat v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire_b) v(xtile.xcore.outp) v(xtile.xcore.outn)
+    meas tran vtop max v(vdd)
+    let half = vtop/2
+    let tedge = -1
+    let tfb = -1
+    let vrd = -100*cellsign
+    let vdec = -100*cellsign
+    let vref = 100*cellsign
+    meas tran tedge when v(clk)=$&half rise=1
+    meas tran tfb when v(xtile.fire_b)=$&half fall=1 td=$&tedge
+    let tlook = tedge + 2.5e-9
+    meas tran vrd find v(rd) at=$&tlook
+    meas tran vdec find v(xtile.dec) at=$&tfb
+    meas tran vref find v(xtile.ref) at=$&tfb
+    let ok = $okv & (tedge gt 0) & (tfb gt tedge) & (cellsign*(vrd - half) gt 0) & (cellsign*(vdec - vref) ge 0.05)
+    set okv = "$&ok"
+    setplot const
+    let cellsign = -cellsign
+  end
 
   setplot const
   let ok = $okv

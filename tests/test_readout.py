@@ -280,9 +280,9 @@ def test_wake_needs_three_right_grid_steps(tmp_path):
     assert figures["wake_ns"] == pytest.approx(4.0, abs=0.02)
 
 
-def wake_grid(tmp_path, first_right, **late):
-    """A 1-4 ns grid whose reads are right from first_right on; `late` spoils the AP read at 1.5 ns."""
-    for picoseconds in range(1000, 4500, 500):
+def wake_grid(tmp_path, first_right, stop=4500, **late):
+    """A grid from 1 ns to before stop ps whose reads are right from first_right on; `late` spoils the AP read at 1.5 ns."""
+    for picoseconds in range(1000, stop, 500):
         right = picoseconds >= first_right
         spoil = late if picoseconds == 1500 else {}
         write(tmp_path, f"wake_ap_{picoseconds}.dat", wake_run(picoseconds * 1e-12, right, "ap", **spoil))
@@ -310,10 +310,7 @@ def test_wake_takes_the_first_read_inside_both_limits(tmp_path):
 def test_wake_fails_when_the_scan_ends_before_three_right_points(tmp_path):
     # The deck stops its scan on its own look; if that look was kinder than this judge, the grid
     # ends with two right points, and that is no figure.
-    for picoseconds in range(1000, 2500, 500):
-        right = picoseconds >= 1500
-        write(tmp_path, f"wake_ap_{picoseconds}.dat", wake_run(picoseconds * 1e-12, right, "ap"))
-        write(tmp_path, f"wake_p_{picoseconds}.dat", wake_run(picoseconds * 1e-12, right, "p"))
+    wake_grid(tmp_path, 1500, stop=2500)
     with pytest.raises(readout.BenchError, match="3 times running"):
         readout.wake(str(tmp_path), VDD, TCLK)
 
