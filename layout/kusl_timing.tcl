@@ -8,6 +8,9 @@ load $cell -force
 # Replica resistor: segment count and segment length (um); the schematic's RREP l is their product
 set rep_resistor {5 16}
 
+# P-screen capacitor CPS: side of its MIM square (um), 2.0 to 3.0; the schematic's CPS w and l are this side
+set psc_side 2.6
+
 # Two tiers, each an NMOS row (gates up) and a PMOS row (gates down) around one gate band.
 # NMOS columns reach down to their tracks, PMOS columns up to theirs.
 set W 25.3
@@ -302,10 +305,10 @@ kusl::rect metal3 20.3 16.5 $W 16.8
 
 # Power-up clear capacitors: CLR pulled toward VDDG, CLRB held at VSS while VDDG rises.
 # Each plate reaches its net through a Metal5 tab or a TopMetal1 tab and a via stack.
-proc cap {name x y} {
+proc cap {name x y {side 3}} {
     global cell
     box $x $y $x $y
-    magic::gencell sg13g2::cap_cmim $name w 3 l 3 m 1
+    magic::gencell sg13g2::cap_cmim $name w $side l $side m 1
     select cell $name
     cellname rename [instance list celldef] ${cell}_[string tolower $name]
     select clear
@@ -342,6 +345,47 @@ kusl::rect metal6 [expr {$cx - 1.9}] [expr {$H - 1.64}] [expr {$cx + 2.44}] $H
 topvia [expr {$cx - 1.9}] [expr {$H - 1.64}]
 stack [expr {$cx - 1.5}] [expr {$H - 0.45}] 5
 
+# P-screen switch and capacitor. XMNPS sits below the lower NMOS row with the REP strap as its drain
+# column, so REP gains the switch's junction and no wire of its own, only the coupling to its
+# neighbours (about 0.5 fF extracted). The strap leaves no room for the generator's gate pad, so the
+# gate turns right onto a pad of its own above the PSC column. SCR_P leaves on Metal2 above the
+# switch; PSC steps straight up to Metal4 at its column, so neither runs along a REP bar.
+set psx 7.28
+set psy 0.88
+set psc_t 1.23
+set scr_t 1.74
+kusl::device $cell XMNPS sg13_lv_nmos 0.5 0.13 1 $psx $psy topc 0
+lassign [kusl::column sg13_lv_nmos 0.5 0.13 1] x1 y1 x2 y2
+set psc_x [expr {$psx + $x1}]
+# the PSC via ends flush with the column's top, so the column is widened to give it its end cover
+tm::m1 PSC [expr {$psc_x - 0.015}] [expr {$psy + $y1}] [expr {$psx + $x2 + 0.015}] [expr {$psy + $y2}]
+tm::via PSC $psc_x $psc_t
+tm::via2 PSC $psc_x $psc_t
+
+# Gate contact at x beside the gate line at gx, its cut 0.14 um above the active's top edge at y
+proc tm::gatepad {net gx x y track} {
+    kusl::rect poly $gx [expr {$y + 0.07}] [expr {$x + 0.3}] [expr {$y + 0.37}]
+    tm::m1 $net [expr {$x + 0.02}] [expr {$track - 0.05}] [expr {$x + 0.28}] [expr {$track + 0.31}]
+    kusl::rect pc [expr {$x + 0.07}] [expr {$y + 0.14}] [expr {$x + 0.23}] [expr {$y + 0.30}]
+    tm::via $net [expr {$x + 0.02}] $track
+}
+tm::gatepad SCR_P [expr {$psx + 0.335}] [expr {$psc_x - 0.02}] [expr {$psy + 0.68}] $scr_t
+# SCR_P rises left of the strap at an x that the core's VDDG strap and wiring above the leaf leave free
+tm::riser SCR_P 6.7 $scr_t $H [list $scr_t]
+
+# CPS over the lower tier right of the switch: the bottom plate on the VSS rail, the top plate
+# through a TopMetal1 tab to a Metal5 pad, which PSC reaches on Metal4 from its column. The plate
+# grows rightwards from a fixed left edge, so psc_side moves nothing else.
+lassign {8.9 1.0} tx ty
+kusl::rect via3 [expr {$psc_x - 0.07}] [expr {$psc_t - 0.07}] [expr {$psc_x + 0.33}] [expr {$psc_t + 0.33}]
+kusl::rect metal4 [expr {$psc_x - 0.07}] [expr {$psc_t - 0.07}] [expr {$tx + 0.4}] [expr {$psc_t + 0.33}]
+kusl::rect via4 $tx [expr {$psc_t - 0.07}] [expr {$tx + 0.4}] [expr {$psc_t + 0.33}]
+topvia $tx $ty
+set px [expr {$tx + 2.0}]
+cap XCPS $px 0.2 $psc_side
+stack [expr {$px + 0.5}] 0.05 5
+kusl::rect metal6 $tx $ty [expr {$px + $psc_side + 0.4}] [expr {$ty + 1.64}]
+
 # Pins and rails
 tm::reach CLK [dict get $ug CLK] 0.05 0.6
 tm::reach FIRE [dict get $ln FIRE] [expr {$W - 0.6}] [expr {$W - 0.05}]
@@ -358,6 +402,7 @@ edgepin RST metal3 14.0 [expr {$H - 0.3}] 14.3 $H
 edgepin EN_B metal3 14.55 [expr {$H - 0.3}] 14.85 $H
 edgepin VBP metal3 15.1 [expr {$H - 0.3}] 15.4 $H
 edgepin SLEEP metal3 18.0 [expr {$H - 0.3}] 18.3 $H
+edgepin SCR_P metal3 6.7 [expr {$H - 0.3}] 7.0 $H
 edgepin RUN metal3 12.5 0 12.8 0.3
 edgepin FIRE_B metal3 [expr {$W - 0.3}] 16.5 $W 16.8
 set g [dict get $upp CLR]

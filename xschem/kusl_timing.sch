@@ -14,6 +14,7 @@ C {ipin.sym} -160 -65 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -160 -35 0 0 {name=p2 lab=SLEEP}
 C {ipin.sym} -160 -5 0 0 {name=p3 lab=VBP}
 C {ipin.sym} -160 10 0 0 {name=p11 lab=RUN}
+C {ipin.sym} -160 235 0 0 {name=p12 lab=SCR_P}
 C {opin.sym} -160 25 0 0 {name=p4 lab=RST}
 C {opin.sym} -160 55 0 0 {name=p5 lab=EN_B}
 C {opin.sym} -160 85 0 0 {name=p6 lab=FIRE}
@@ -243,3 +244,13 @@ C {lab_pin.sym} 1580 2115 0 1 {name=l230 sig_type=std_logic lab=FIRED}
 C {lab_pin.sym} 1620 2145 2 0 {name=l231 sig_type=std_logic lab=REP}
 C {lab_pin.sym} 1620 2115 2 0 {name=l232 sig_type=std_logic lab=VDDG}
 T {cuts the replica once FIRED is held: its current is spent only until the trip} 1690 2155 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 2315 0 0 {name=MNPS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 2285 2 0 {name=l233 sig_type=std_logic lab=REP}
+C {lab_pin.sym} 140 2315 0 1 {name=l234 sig_type=std_logic lab=SCR_P}
+C {lab_pin.sym} 180 2345 2 0 {name=l235 sig_type=std_logic lab=PSC}
+C {lab_pin.sym} 180 2315 2 0 {name=l236 sig_type=std_logic lab=VSS}
+T {P-screen switch: joins CPS to REP when SCR_P is high; small, so its junction adds little to REP in normal mode} 250 2355 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 1120 2315 0 0 {name=CPS model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 2285 0 0 {name=l237 sig_type=std_logic lab=PSC}
+C {lab_pin.sym} 1120 2345 0 1 {name=l238 sig_type=std_logic lab=VSS}
+T {P-screen delay: about 20% more REP capacitance, so FIRE comes later and the 4-5 kOhm span at FIRE_B widens in P screen} 1210 2355 0 0 0.18 0.18 {layer=4}
