@@ -44,8 +44,8 @@ wirecap: layout
 picture: build/layout/kusl_core.gds
 	python3 layout/picture.py $< doc/kusl_core.png
 
-# The specification's crossings, outside CI: every block bench at six crossing corners
-crossings: netlist
+# The specification's crossings, outside CI: every block bench at six crossing corners, on the extracted core
+crossings: netlist layout
 	signoff run benches/crossings.toml --only spec > build/crossings.log 2>&1 || true
 	python3 doc/crossings.py build/signoff/kusl_crossings/spec/values.csv build/crossings.log > build/crossings.md
 	mv build/crossings.md doc/crossings.md

@@ -1,10 +1,12 @@
-KUSL core: sensing margin of the core alone
+KUSL core: sensing margin and V0 of the core alone
 * The core with bench resistors for its junctions: cell 0 antiparallel (10 kOhm), cell 1
-* parallel (4 kOhm), the others at 7 kOhm; the reference as two (4 kOhm || 10 kOhm) pairs.
-* Reads alternate between cell 0 and cell 1 after one lead-in read of cell 0.
+* parallel (4 kOhm), cell 3 equal to the reference junctions (rref), cell 2 equal to the whole
+* reference path (rref with a copy of the reference's trim), the others at 7 kOhm; the reference
+* as two (4 kOhm || 10 kOhm) pairs. Reads 1 to 6 alternate between cell 1 and cell 0 after one
+* lead-in read of cell 0; read 7 is of cell 3 and read 8 of cell 2.
 
 .include ../spice/kusl_core.spice
-.param tsleep=2n tlead=20n tedge=100p rsrc=200 rap=10k rp=4k rother=7k
+.param tsleep=2n tlead=20n tedge=100p rsrc=200 rap=10k rp=4k rother=7k rref=5714.3
 
 * supply, wake and bias
 vsup vdd 0 {vdd}
@@ -17,7 +19,8 @@ vclk clk_drive 0 pulse(0 {vdd} {tlead-tedge/2} {tedge} {tedge} {tclk/2-tedge} {t
 rclk clk_drive clk {rsrc}
 va0 a0_drive 0 pulse(0 {vdd} {tlead+tclk/2} {tedge} {tedge} {tclk-tedge} {2*tclk})
 ra0 a0_drive a0 {rsrc}
-ra1 a1 0 {rsrc}
+va1 a1_drive 0 pwl(0 0 {tlead+6.5*tclk-tedge/2} 0 {tlead+6.5*tclk+tedge/2} {vdd})
+ra1 a1_drive a1 {rsrc}
 ra2 a2 0 {rsrc}
 ra3 a3 0 {rsrc}
 rscrap scr_ap 0 {rsrc}
@@ -30,8 +33,10 @@ xcore vdd 0 sleep ibias clk a3 a2 a1 a0 scr_ap scr_p rd vddg
 * junctions
 rcell0 bl0 sl {rap}
 rcell1 bl1 sl {rp}
-rcell2 bl2 sl {rother}
-rcell3 bl3 sl {rother}
+* cell 2: the trim's copy (kusl_ref's RTRIM, w 2 um, l 1.1 um) in series, so both paths are equal
+xtrimcopy bl2 bl2t 0 rppd w=2u l=1.1u m=1 b=0
+rcell2 bl2t sl {rref}
+rcell3 bl3 sl {rref}
 rcell4 bl4 sl {rother}
 rcell5 bl5 sl {rother}
 rcell6 bl6 sl {rother}
@@ -57,7 +62,7 @@ xreg q clk rd vddg vddg 0 sg13g2_dfrbpq_1
 .control
 set num_threads=1
 save v(clk) v(fire_b) v(dec) v(ref) v(rd) v(vddg)
-tran 10p 90n uic
+tran 10p 110n uic
 meas tran vtop max v(vddg) from=15n to=20n
 let half = vtop/2
 let tclk = 10n
@@ -68,7 +73,7 @@ let margin = 1
 let worst_ap = 1
 let worst_p = 1
 let right = 0
-foreach n 1 2 3 4 5 6
+foreach n 1 2 3 4 5 6 7 8
   let edge = tlead + $n*tclk
   let tfire = -1
   meas tran tfire when v(fire_b)=$&half fall=1 td=$&edge
@@ -82,6 +87,16 @@ foreach n 1 2 3 4 5 6
   let tend = edge + 0.95*tclk
   meas tran rdend find v(rd) at=$&tend
   let odd = $n - 2*floor($n/2)
+  if $n eq 7
+    let v0_mv = 1e3*split
+  end
+  if $n eq 8
+    let v0_paths_mv = 1e3*split
+  end
+  * reads 7 and 8 are V0 reads, with no decision to check
+  if $n gt 6
+    let odd = -1
+  else
   if odd gt 0
     let signed = -split
     let expected = 0
@@ -98,11 +113,15 @@ foreach n 1 2 3 4 5 6
   if (rdend gt half) eq expected
     let right = right + 1
   end
+  end
 end
 let margin_mv = 1e3*min(worst_ap, worst_p)
 let ap_margin_mv = 1e3*worst_ap
 let p_margin_mv = 1e3*worst_p
 let reads_ok = right
-print margin_mv ap_margin_mv p_margin_mv reads_ok
+* V0: the split with the cell equal to the reference junctions (the trim's designed shift
+* included), and with equal paths (the converter's, trees' and wiring's own imbalance)
+let v0_trim_mv = v0_mv - v0_paths_mv
+print margin_mv ap_margin_mv p_margin_mv reads_ok v0_mv v0_paths_mv v0_trim_mv
 .endc
 .end

@@ -240,7 +240,8 @@ SCREEN_CELLS = {5: ("ap7k", "ap"), 10: ("ap10k", "ap"), 3: ("p5k", "p"), 12: ("p
 
 
 def screen(folder, vdd, tclk):
-    """ap7k_flagged, ap10k_passes, p5k_flagged, p4k_passes from normal and screen reads of four cells."""
+    """ap7k_flagged, ap10k_passes, p5k_flagged, p4k_passes from normal and screen reads of four cells, the count
+    of those four that are wrong (wrong_decisions), and each read's DEC - REF at FIRE_B's fall in mV."""
     data = load(os.path.join(folder, "screen.dat"))
     time = data["time"]
     dec, ref = column(data, "xtile.dec", "dec"), column(data, "xtile.ref", "ref")
@@ -269,7 +270,9 @@ def screen(folder, vdd, tclk):
         "p5k_flagged": values[("p5k", "normal")] == 0 and values[("p5k", "screen")] == 1,
         "p4k_passes": values[("p4k", "normal")] == 0 and values[("p4k", "screen")] == 0,
     }
-    return {name: int(flag) for name, flag in flags.items()} | figures
+    # Wrong screen decisions: each of the four cases judged on its normal and screen reads together
+    wrong = sum(1 for flag in flags.values() if not flag)
+    return {name: int(flag) for name, flag in flags.items()} | {"wrong_decisions": wrong} | figures
 
 
 def wake(folder, vdd, tclk, step=0.5e-9, need=3):

@@ -29,7 +29,9 @@ rscrp scr_p_drive scr_p {rsrc}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 110n uic
+* 20 ps steps: every split moved by at most 0.04 mV from 10 ps steps, the flags not at all
+* (signoff sim screen --samples 0 at tt, 2026-12-24), in 0.6 of the time
+tran 20p 110n uic
 wrdata screen.dat v(vdd) i(vsup) v(sleep) v(clk) v(a3) v(a2) v(a1) v(a0) v(scr_ap) v(scr_p) v(rd) v(xtile.dec) v(xtile.ref) v(xtile.fire_b) v(xtile.xcore.outp) v(xtile.xcore.outn)
 .endc
 .end

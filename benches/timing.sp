@@ -12,7 +12,7 @@ rclk clk_src clk 200
 vsleep sleep_src 0 0
 rsleep sleep_src sleep 200
 * RUN held high: no SR latch here, so the source switch follows CLK alone
-xdut clk sleep vbp vddg rst en_b fire fire_b clr vddg 0 kusl_timing
+xdut clk sleep vbp vddg 0 rst en_b fire fire_b clr vddg 0 kusl_timing
 
 * loads of the clocked case
 xrst_dec 0 rst 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -32,7 +32,7 @@ vclk_up up_clk_src 0 pulse(0 {vdd} 6n 100p 100p {tclk/2-100p} {tclk})
 rclk_up up_clk_src up_clk 200
 xbias_up up_vbp up_vbp up_vddg up_vddg sg13_lv_pmos w=2u l=1u ng=1 m=1
 iib_up up_vbp 0 pwl(0 0 1n 0 2n {ibias})
-xup up_clk up_sleep up_vbp up_vddg up_rst up_en_b up_fire up_fire_b up_clr up_vddg 0 kusl_timing
+xup up_clk up_sleep up_vbp up_vddg 0 up_rst up_en_b up_fire up_fire_b up_clr up_vddg 0 kusl_timing
 
 * loads of the power-up case
 xup_rst_dec 0 up_rst 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1

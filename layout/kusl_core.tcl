@@ -17,12 +17,12 @@ set origin [dict create \
 # Leaf pins used here: Metal2 label centres in leaf coordinates (Metal3 where a leaf says so)
 set pins [dict create \
     kusl_timing {CLK {0.3 12.53} CLR {25.0 14.98} EN_B {14.7 17.35} FIRE_B {25.15 16.65} RST {14.15 17.35}
-                 RUN {12.65 0.15} SLEEP {18.15 17.35} VBP {15.25 17.35}} \
+                 RUN {12.65 0.15} SCR_P {6.85 17.35} SLEEP {18.15 17.35} VBP {15.25 17.35}} \
     kusl_sa {FIRE_B {0.2 16.11} INN {8.12 14.38} INP {6.48 15.0} OUTN {14.4 4.33} OUTP {14.4 4.95}} \
     kusl_sr {CLR {8.18 -0.775} OUTN {0.3 5.53} OUTP {0.3 5.03} RD {23.375 11.23} RUN {13.2 -0.775}} \
     kusl_isrc {EN_B {20.0 15.13} IBIAS {-6.23 11.27} SLEEP {20.0 21.13} TAIL {20.0 8.43} VBP {20.0 14.13}} \
     kusl_conv {DEC {-2.11 11.3} REF {-0.47 11.3} RST {-6.8 1.33} TAIL {8.08 11.33}} \
-    kusl_ref {DEC {0.65 1.17} RB {8.75 16.85} RT {5.15 16.85} SCR_AP {11.63 14.73} SCR_P {12.455 14.73} SL {1.37 16.85}} \
+    kusl_ref {DEC {0.65 1.17} RB {12.3 9.25} RT {5.15 16.85} SCR_AP {11.63 14.73} SCR_P {12.455 14.73} SL {1.37 16.85}} \
     kusl_tree {DEC {16.24 1.85} REF {17.88 1.85} RT {31.58 16.39}} \
     kusl_adrv {}]
 
@@ -135,6 +135,25 @@ foreach {net x} [list VBP $vbp_x EN_B [ax kusl_timing EN_B] SLEEP [ax kusl_timin
 set rst_y 18.4
 route {*}[at kusl_timing RST] $rst_y {*}[at kusl_conv RST]
 drop [ax kusl_conv RST] [ay kusl_conv RST]
+
+# SCR_P from its pin at the reference legs to the timing block's replica capacitor switch: up from the
+# timing block on Metal3, east on Metal4 above VBP's step, down a step at x 30.2 past the converter's
+# reset riser, east on Metal4 under the reference legs, where no fast net runs, and up on Metal3
+# at x 60.0 between RB's pad and the VDDG strap
+set scrp_hi 19.6
+set scrp_lo 18.4
+set scrp_jog 30.2
+set scrp_col 60.0
+lassign [at kusl_timing SCR_P] px py
+route $px $py $scrp_hi $scrp_jog $scrp_lo
+cut via3 $scrp_jog $scrp_lo
+m4 $scrp_lo $scrp_jog $scrp_col
+cut via3 $scrp_col $scrp_lo
+lassign [at kusl_ref SCR_P] rx ry
+m3 $scrp_col $scrp_lo $ry
+cut via3 $scrp_col $ry
+m4 $ry $rx $scrp_col
+cut via3 $rx $ry
 
 # FIRE_B across the gap to the StrongARM's tail
 lassign [at kusl_timing FIRE_B] fx fy

@@ -9,6 +9,10 @@ set pm sg13_lv_pmos
 set nm sg13_lv_nmos
 set l 0.13
 set width 14.9
+# Leg geometry (um): parallel-leg segment (five in series), series-leg length, trim length
+set seg 6.1
+set ser_l 8.7
+set trim_l 1.1
 
 namespace eval ref {}
 
@@ -35,10 +39,10 @@ proc ref::head {x y side {half 0.23}} {
     }
 }
 
-# Draw five 8 um segments in series
+# Draw five segments in series
 # The first segment's free end is at side first; the fifth's at the other side
 proc ref::leg {cell name x y first} {
-    set seg 8.0
+    set seg $::seg
     set top [expr {$y + $seg + 0.86}]
     set other [expr {$first eq "top" ? "bottom" : "top"}]
     for {set k 0} {$k < 5} {incr k} {
@@ -64,7 +68,7 @@ ref::leg $cell XRPAR 4.9 4.0 top
 kusl::device $cell XMPAR $nm 2 $l 1 7.69 1.0 topc 0 botc 1
 kusl::device $cell XMPARC $nm 2 $l 1 3.19 10.31
 kusl::rect metal1 8.22 1.44 8.48 4.28
-kusl::rect metal1 3.72 9.58 3.98 10.56
+kusl::rect metal1 3.72 [expr {1.0 + $seg + 0.58}] 3.98 10.56
 
 # Tie switch sources to VSS
 kusl::rect metal1 7.3 1.44 7.97 1.70
@@ -82,16 +86,24 @@ kusl::rect metal2 8.77 0.81 9.13 1.07
 kusl::rect metal1 7.965 0.81 9.13 1.07
 ref::via 8.95 0.94
 
-# Place RSER, VSS end down
-ref::resistor $cell XRSER 1 10.5 9.3 1.5
+# Place RSER, VSS end down; its top is RBL
+set ser_top [expr {1.5 + $ser_l + 0.86}]
+ref::resistor $cell XRSER 1 $ser_l 9.3 1.5
 ref::head 9.8 1.5 bottom 0.48
-ref::head 9.8 12.86 top 0.48
+ref::head 9.8 $ser_top top 0.48
 kusl::rect metal1 9.67 0.07 9.93 1.78
 ref::via 9.8 0.3
 
-# Run RT and RB up
-kusl::rect metal1 5.02 12.58 5.28 17.03
-kusl::rect metal1 9.67 12.58 9.93 17.03
+# Place the trim beside RSER, tops level: its top joins RBL, its bottom is the RB pin
+ref::resistor $cell XRTRIM 2 $trim_l 11.3 [expr {$ser_top - $trim_l - 0.86}]
+set trim_bottom [expr {$ser_top - $trim_l - 0.86}]
+ref::head 12.3 $trim_bottom bottom 0.98
+ref::head 12.3 $ser_top top 0.98
+kusl::rect metal1 9.32 [expr {$ser_top - 0.28}] 13.28 [expr {$ser_top - 0.02}]
+
+# Run RT and RBL up
+kusl::rect metal1 5.02 [expr {4.0 + $seg + 0.58}] 5.28 17.03
+kusl::rect metal1 9.67 [expr {$ser_top - 0.28}] 9.93 17.03
 
 # Draw the bypass and its copy alike
 # Gate pads sit under the VDDG rail, sources rise to the VSS rail, drains to the pins
@@ -169,10 +181,14 @@ kusl::pin VDDG metal2 0 13.1 $width 13.7
 kusl::pin VSS metal2 0 15.7 $width 16.3
 ref::via 0.65 1.15
 kusl::pin DEC metal2 0.4 0.92 0.9 1.42
-foreach {name x} {SL 1.37 RT 5.15 RB 8.75} {
+foreach {name x} {SL 1.37 RT 5.15} {
     ref::via $x 16.85
     kusl::pin $name metal2 [expr {$x - 0.25}] 16.6 [expr {$x + 0.25}] 17.1
 }
+set rb_y [expr {$trim_bottom + 0.15}]
+ref::via 12.3 $rb_y
+kusl::pin RB metal2 12.05 [expr {$rb_y - 0.25}] 12.55 [expr {$rb_y + 0.25}]
+puts [format "kusl_ref pin RB %.3f %.3f" 12.3 $rb_y]
 kusl::rect metal1 11.175 14.6 11.81 14.86
 ref::via 11.63 14.73
 kusl::pin SCR_AP metal2 11.38 14.48 11.88 14.98 input

@@ -238,7 +238,7 @@ tm::via REP [expr {$repx + 0.1}] [dict get $ln REP]
 
 tm::strap REP 7.3 [list [dict get $ln REP] [dict get $lg REP] [dict get $lp REP]]
 tm::row XNREP sg13_lv_nmos 0.5 0.13 1 8.3 $yn {REP VSS} {RST} $ln $lg
-tm::row XNCAP sg13_lv_nmos 1.5 0.5 1 9.51 $yn {VSS VSS} {REP} $ln $lg
+tm::row XNCAP sg13_lv_nmos 1.2 0.5 1 9.51 $yn {VSS VSS} {REP} $ln $lg
 tm::row XNTRIP sg13_lv_nmos 1 0.13 1 11.09 $yn {VSS TRIPB} {REP} $ln $lg
 tm::row XPSW sg13_lv_pmos 2 0.13 2 7.5 $yp {REP - SRC} {FIRED RST} $lp $lg
 tm::row XPTRIP sg13_lv_pmos 2 0.13 2 9.44 $yp {TRIPB VDDG TRIPB} {REP REP} $lp $lg

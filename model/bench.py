@@ -56,8 +56,9 @@ class Context:
 
 def reads_job(context, name, cells):
     """Reads of the nominal core at the cell resistances given."""
-    deck = spice.core_deck(f"KUSL model: reads {name}", context.header, context.netlist, "normal", cells[0])
-    output = spice.run(deck + spice.reads_control(cells), context.folder, name)
+    deck = spice.core_deck(f"KUSL model: reads {name}", context.header, context.netlist, "normal", cells[0],
+                           spice.LEAD_PERIOD)
+    output = spice.run(deck + spice.reads_control(cells, spice.LEAD_PERIOD), context.folder, name)
     reads = spice.parse_reads(output, len(cells))
     for read, cell in zip(reads, cells):
         if abs(read["resistance"] - cell) > 1e-3 * cell:
@@ -68,8 +69,8 @@ def reads_job(context, name, cells):
 def flip_job(context, name, mode, header, netlist, wave=False):
     """The cell resistance at which the decision flips in `mode`, by halving SEARCH[mode] STEPS times."""
     low, high = SEARCH[mode]
-    deck = spice.core_deck(f"KUSL model: flip point {name}", header, netlist, mode, (low + high) / 2)
-    control = spice.bisect_control(low, high, STEPS, wave=name + "_balanced" if wave else None)
+    deck = spice.core_deck(f"KUSL model: flip point {name}", header, netlist, mode, (low + high) / 2, spice.LEAD_PERIOD)
+    control = spice.bisect_control(low, high, STEPS, spice.LEAD_PERIOD, wave=name + "_balanced" if wave else None)
     output = spice.run(deck + control, context.folder, name)
     reads = spice.parse_reads(output, STEPS)
     flip, undecided = spice.flip_point(reads, low, high)
@@ -229,8 +230,12 @@ def figures(results, context, drifts):
 
     # Estimate the latch noise
     wave = spice.waveform(nominal["wave"], ("time", "v(fire_b)", "v(xcore.outp)", "v(xcore.outn)"))
+    measured = [index for index, moment in enumerate(wave["time"]) if moment >= nominal["final"]["clock"]]
+    if len(measured) < 2:
+        raise BenchError("the balanced read's waveform ends before its measured read")
     spectrum = results["noise"]
-    integration = noise.integration_time(wave["time"], wave["v(fire_b)"], wave["v(xcore.outp)"], wave["v(xcore.outn)"],
+    integration = noise.integration_time(*([wave[name][index] for index in measured]
+                                           for name in ("time", "v(fire_b)", "v(xcore.outp)", "v(xcore.outn)")),
                                          noise.SETTLED * spectrum["level"], context.vdd)
     bandwidth = 1 / (2 * integration)
     noise_sigma = noise.integrated(spectrum["frequency"], spectrum["density"], noise.LOW_FREQUENCY, bandwidth)
@@ -251,6 +256,13 @@ def figures(results, context, drifts):
     found["fail_rate_ideal_pct"] = 100 * ideal
     found["fail_rate_ideal_p_pct"] = 100 * ideal_p
     found["fail_rate_ideal_ap_pct"] = 100 * ideal_ap
+
+    # Place the flip elsewhere: at R_ref, and at 1.1 R_ref, with the same offset spread and noise; the
+    # samples' mean keeps its distance from the nominal threshold, so the three rates compare alike
+    found["flip_ratio"] = nominal["flip"] / R_REFERENCE
+    for label, ratio in (("rref", 1.0), ("1p1rref", 1.1)):
+        placed = float(law.split(parameters, ratio * R_REFERENCE, R_REFERENCE)) + offset_mean - threshold
+        found[f"fail_rate_flip_{label}_pct"] = 100 * failure.rates(split_p, split_ap, placed, sigma)[0]
 
     # Derive each screen's reference
     series = law.reference_for_split(parameters, threshold, results["ap_screen"]["flip"]) - R_REFERENCE

@@ -74,9 +74,10 @@ vsleep sleep_drive 0 0
 rsleep sleep_drive sleep {rsrc}
 ibias ibias 0 {ibias}
 
-* one read: CLK rises at tlead, after a short lead-in from the settled precharge state;
-* every pin is driven through 200 Ohm with 100 ps edges, as in the other read benches
-vclk clk_drive 0 pwl(0 0 {tlead-tedge/2} 0 {tlead+tedge/2} {vdd} {tlead+tclk/2-tedge/2} {vdd} {tlead+tclk/2+tedge/2} 0)
+* two reads from the settled precharge state: a lead-in at tlead, whose FIRE releases the power-up
+* clear, and the measured read one clock period (cperiod) later; every pin is driven through 200 Ohm
+* with 100 ps edges, as in the other read benches
+vclk clk_drive 0 pulse(0 {vdd} {tlead-tedge/2} {tedge} {tedge} {cperiod/2-tedge} {cperiod})
 rclk clk_drive clk {rsrc}
 
 * address 6 (0110) and the screen pins
@@ -108,30 +109,45 @@ xreg q clk rd vddg vddg 0 sg13g2_dfrbpq_1
 # Map read modes to SCR_AP and SCR_P
 MODES = {"normal": (0, 0), "ap_screen": (1, 0), "p_screen": (0, 1)}
 
-# Time the read after a short lead-in
+# Time the reads: the lead-in read's edge, the decision after FIRE, and the run's end after the measured read.
+# The model's reads follow their lead-in after 6 ns, not the specification's 10 ns clock: on the extracted core
+# at tt the normal-mode flip moved by 4.9 Ohm (0.15 mV of split) against a 10 ns lead-in, and by 54 Ohm
+# without a lead-in (scratch copies of the flip deck, 2026-12-24), in 0.7 of the time.
 LEAD = 1e-9
+LEAD_PERIOD = 6e-9
 DECIDE = 2e-9
-STOP = 4.6e-9
+AFTER = 3.6e-9
 STEP = 20e-12
 
 
-def core_deck(title, header_path, netlist_path, mode, rcell, extra_params=""):
-    """Title, corner header, cells and the bench around the core, up to the control section."""
+def stop(period):
+    """End of a run: the measured read's edge (one clock period after the lead-in's) plus AFTER."""
+    if not period > 0:
+        raise ValueError("the clock period must be positive")
+    return LEAD + period + AFTER
+
+
+def core_deck(title, header_path, netlist_path, mode, rcell, period, extra_params=""):
+    """Title, corner header, cells and the bench around the core, up to the control section; CLK pulses
+    with the period given from the lead-in read's edge at LEAD."""
     if mode not in MODES:
         raise ValueError(f"unknown read mode {mode}")
+    if not period > 0:
+        raise ValueError("the clock period must be positive")
     scrap, scrp = MODES[mode]
     return (
         f"{title}\n"
         f".include {header_path}\n"
         f".include {netlist_path}\n"
         f".param rcell={rcell:.6g} rp=4k rap=10k scrap={scrap} scrp={scrp}\n"
-        f".param tlead={LEAD:.6g} tedge=100p rsrc=200 {extra_params}\n\n"
+        f".param tlead={LEAD:.6g} cperiod={period:.6g} tedge=100p rsrc=200 {extra_params}\n\n"
         + CORE_FIXTURE.replace("{junctions}", JUNCTIONS)
     )
 
 
 def measure_block(tag):
-    """Control lines after one read: the clock edge, FIRE, DEC and REF at FIRE and the decision, echoed.
+    """Control lines after a run: the measured read's clock edge (CLK's second rise), its FIRE, DEC and REF
+    at FIRE and the decision, echoed.
 
     A measure that finds nothing keeps the sentinel set just before it (a failed meas keeps its old
     value), and every sentinel lies far outside what a node can reach, so the parser rejects it.
@@ -144,7 +160,7 @@ def measure_block(tag):
   let vref = -100
   let voutp = -100
   let voutn = -100
-  meas tran tclock when v(clk)=$&half rise=1
+  meas tran tclock when v(clk)=$&half rise=2
   meas tran tfire when v(fire_b)=$&half fall=1 td=$&tclock
   meas tran vdec find v(dec) at=$&tfire
   meas tran vref find v(ref) at=$&tfire
@@ -155,17 +171,17 @@ def measure_block(tag):
 """
 
 
-def reads_control(resistances):
-    """Control section reading the cell at each resistance in turn."""
+def reads_control(resistances, period):
+    """Control section reading the cell at each resistance in turn, each read after its lead-in."""
     lines = [".control", "set num_threads=1", "save v(vdd) v(clk) v(fire_b) v(dec) v(ref) v(xcore.outp) v(xcore.outn)"]
     for resistance in resistances:
         lines += ["setplot const", f"let rnow = {resistance:.6g}", "alterparam rcell = $&rnow", "reset",
-                  f"tran {STEP:.6g} {STOP:.6g}", measure_block("read").rstrip("\n")]
+                  f"tran {STEP:.6g} {stop(period):.6g}", measure_block("read").rstrip("\n")]
     lines += ['echo "reads done"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def bisect_control(low, high, steps, wave=None):
+def bisect_control(low, high, steps, period, wave=None):
     """Control section halving [low, high] for the cell resistance at which the decision flips to 1.
 
     Each read goes to 1 (OUTP above OUTN at the decision time) or 0; a 1 moves the upper end down, a 0
@@ -175,7 +191,7 @@ def bisect_control(low, high, steps, wave=None):
     final = ""
     if wave is not None:
         final = ("setplot const\nlet rnow = (low + high)/2\nalterparam rcell = $&rnow\nreset\n"
-                 f"tran {STEP:.6g} {STOP:.6g}\n" + measure_block("final")
+                 f"tran {STEP:.6g} {stop(period):.6g}\n" + measure_block("final")
                  + f"wrdata {wave} v(clk) v(fire_b) v(dec) v(ref) v(xcore.outp) v(xcore.outn)\n")
     return f""".control
 set num_threads=1
@@ -193,7 +209,7 @@ while step lt {steps}
   let rnow = (low + high)/2
   alterparam rcell = $&rnow
   reset
-  tran {STEP:.6g} {STOP:.6g}
+  tran {STEP:.6g} {stop(period):.6g}
 {measure_block("read")}  let split = voutp - voutn
   set splitv = "$&split"
   set rv = "$&rnow"
@@ -352,7 +368,7 @@ def stress_deck(header_path, netlist_path, probes, tclk):
     The operating point prints each probe's threshold ('vth NAME = value'); each read writes the
     waveforms stress_ap and stress_p (time, CLK, DEC, REF, TAIL).
     """
-    deck = core_deck("KUSL model: pair stress over a read cycle", header_path, netlist_path, "normal", 10e3)
+    deck = core_deck("KUSL model: pair stress over a read cycle", header_path, netlist_path, "normal", 10e3, tclk)
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save v(clk) v(dec) v(ref) v(xcore.tail)", "op"]
     for name, path in probes:

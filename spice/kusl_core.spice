@@ -10,8 +10,9 @@
 * power gate, bias and clocked current source
 xisrc VDD VDDG SLEEP IBIAS VBP EN_B TAIL VSS kusl_isrc
 
-* clock buffers, replica-timed FIRE, power-up clear; source and replica off once RUN falls
-xtiming CLK SLEEP VBP RUN RST EN_B FIRE FIRE_B CLR VDDG VSS kusl_timing
+* clock buffers, replica-timed FIRE, power-up clear; source and replica off once RUN falls;
+* SCR_P adds the P-screen capacitor to the replica, so FIRE comes later in P screen
+xtiming CLK SLEEP VBP RUN SCR_P RST EN_B FIRE FIRE_B CLR VDDG VSS kusl_timing
 
 * address drivers
 xadrv A3 A2 A1 A0 SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 VDDG VSS kusl_adrv

@@ -162,3 +162,19 @@ def test_run_all_reports_a_failure(capsys):
     with pytest.raises(spice.SimulationError):
         spice.run_all([(good, (1,)), (bad, (2,)), (good, (3,))], 2, ["one", "two", "three"])
     assert "model: two failed" in capsys.readouterr().out
+
+
+def test_runs_end_after_the_measured_read():
+    # The lead-in's edge at LEAD, the measured read's one period later, then AFTER for FIRE and the decision
+    assert spice.stop(10e-9) == pytest.approx(1e-9 + 10e-9 + 3.6e-9)
+    assert spice.stop(5e-9) == pytest.approx(9.6e-9)
+    with pytest.raises(ValueError):
+        spice.stop(0.0)
+
+
+def test_reads_are_measured_on_the_second_clock_edge():
+    control = spice.bisect_control(4000.0, 9000.0, 3, 10e-9)
+    assert "rise=2" in control and "rise=1" not in control
+    assert f"tran {spice.STEP:.6g} {spice.stop(10e-9):.6g}" in control
+    reads = spice.reads_control([5000.0], 10e-9)
+    assert "rise=2" in reads and f"{spice.stop(10e-9):.6g}" in reads

@@ -247,6 +247,7 @@ def test_screen_flags_weak_cells_and_passes_good_ones(tmp_path):
     write(tmp_path, "screen.dat", screen_run([0, 1, 0, 1, 1, 0, 1, 0, 0]))
     figures = readout.screen(str(tmp_path), VDD, TCLK)
     assert (figures["ap7k_flagged"], figures["ap10k_passes"], figures["p5k_flagged"], figures["p4k_passes"]) == (1, 1, 1, 1)
+    assert figures["wrong_decisions"] == 0
 
 
 def test_screen_misses_are_reported_as_zero(tmp_path):
@@ -254,6 +255,14 @@ def test_screen_misses_are_reported_as_zero(tmp_path):
     write(tmp_path, "screen.dat", screen_run([0, 1, 1, 1, 1, 0, 1, 0, 1]))
     figures = readout.screen(str(tmp_path), VDD, TCLK)
     assert (figures["ap7k_flagged"], figures["ap10k_passes"], figures["p5k_flagged"], figures["p4k_passes"]) == (0, 1, 1, 0)
+    assert figures["wrong_decisions"] == 2
+
+
+def test_screen_counts_a_wrong_normal_read(tmp_path):
+    # The good AP cell reads 0 in normal mode: one wrong decision, though its screen read is right.
+    write(tmp_path, "screen.dat", screen_run([0, 1, 0, 0, 1, 0, 1, 0, 0]))
+    figures = readout.screen(str(tmp_path), VDD, TCLK)
+    assert figures["ap10k_passes"] == 0 and figures["wrong_decisions"] == 1
 
 
 def wake_run(first_edge, right, kind, delay=1.5e-9, margin=0.08):

@@ -92,12 +92,12 @@ C {sg13g2_pr/rppd.sym} 1600 715 0 0 {name=RREP w=0.5u l=80u model=rppd body=VSS 
 C {lab_pin.sym} 1600 685 0 0 {name=l45 sig_type=std_logic lab=REP}
 C {lab_pin.sym} 1600 745 0 1 {name=l46 sig_type=std_logic lab=VSS}
 T {about 41 kOhm, IR above the trip point at every corner; l is the layout's segment count times segment length} 1690 755 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 915 0 0 {name=MNCAP l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 915 0 0 {name=MNCAP l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 885 2 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 915 0 1 {name=l48 sig_type=std_logic lab=REP}
 C {lab_pin.sym} 180 945 2 0 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 915 2 0 {name=l50 sig_type=std_logic lab=VSS}
-T {gate capacitance turns on near Vtn and tracks the converter's MOS load} 250 955 0 0 0.18 0.18 {layer=4}
+T {gate capacitance turns on near Vtn and tracks the converter's MOS load; 1.2 um with the P-screen switch on REP keeps FIRE_B within 1.35 ns at ss_cold} 250 955 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 915 0 0 {name=MNTRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 885 2 0 {name=l51 sig_type=std_logic lab=TRIPB}
 C {lab_pin.sym} 620 915 0 1 {name=l52 sig_type=std_logic lab=REP}
