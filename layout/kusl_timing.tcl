@@ -386,6 +386,59 @@ cap XCPS $px 0.2 $psc_side
 stack [expr {$px + 0.5}] 0.05 5
 kusl::rect metal6 $tx $ty [expr {$px + $psc_side + 0.4}] [expr {$ty + 1.64}]
 
+# PSC's pull-down: XMNPD holds PSC at VSS while SCR_P is low, so PSC never floats; XMNPI and XMPPI
+# invert SCR_P for its gate. The three sit above the lower tier's PMOS row at its left end, the two
+# NMOS in a notch cut from that row's N-well and the PMOS in the well beside them, away from REP's
+# metal. SCR_P comes in on a Metal2 bar from its riser, SCR_PB runs on a Metal2 bar under the three,
+# VSS comes down the upper tier's VSS column above XMNPD, VDDG up XPTRIP's source column under XMPPI,
+# and PSC rises on Metal5 from CPS's pad at an x clear of REP's columns and gates. Extracted, REP's
+# wire grows about 0.06 fF (its coupling to SCR_PB) and PSC's about 0.8 fF (the Metal5 riser).
+set nw_top [expr {[dict get $lo yp] + 4.68}]
+lassign {7.75 8.09} pix piy
+lassign {9.01 7.90} pdx pdy
+lassign {10.15 7.82} ppx ppy
+set scrb_t 7.87
+set scrp_t 9.31
+set pscd_t [expr {$pdy + 0.54}]
+# the notch keeps the NMOS actives 0.31 um from the N-well, whose PMOS it leaves 0.31 um of cover
+box 7.2 7.88 $ppx $nw_top
+erase nwell
+kusl::device $cell XMNPI sg13_lv_nmos 0.5 0.13 1 $pix $piy
+kusl::device $cell XMNPD sg13_lv_nmos 0.5 0.13 1 $pdx $pdy topc 0 botc 1
+kusl::device $cell XMPPI sg13_lv_pmos 1 0.13 1 $ppx $ppy
+# XMNPI: drain down to SCR_PB's bar, gate up to SCR_P's, source across to XMNPD's
+tm::m1 SCR_PB [expr {$pix + 0.02}] [expr {$scrb_t - 0.05}] [expr {$pix + 0.28}] [expr {$piy + 0.61}]
+tm::via SCR_PB [expr {$pix + 0.02}] $scrb_t
+tm::m1 SCR_P [expr {$pix + 0.275}] [expr {$piy + 0.82}] [expr {$pix + 0.535}] [expr {$scrp_t + 0.31}]
+tm::via SCR_P [expr {$pix + 0.275}] $scrp_t
+tm::m1 VSS [expr {$pix + 0.53}] [expr {$piy + 0.25}] [expr {$pdx + 0.28}] [expr {$piy + 0.61}]
+# XMNPD: source up to the upper tier's VSS column, gate contact below on SCR_PB's bar (widened
+# for the via's end cover, as the drain column is for PSC's, and grown down to the least area), drain
+# up to Metal5
+tm::m1 VSS [expr {$pdx + 0.02}] [expr {$pdy + 0.80}] [expr {$pdx + 0.28}] [expr {[dict get $un VSS] + 0.05}]
+tm::m1 SCR_PB [expr {$pdx + 0.26}] [expr {$scrb_t - 0.08}] [expr {$pdx + 0.55}] [expr {$scrb_t + 0.26}]
+tm::via SCR_PB [expr {$pdx + 0.275}] $scrb_t
+set pd_x [expr {$pdx + 0.53}]
+tm::m1 PSC [expr {$pd_x - 0.015}] [expr {$pdy + 0.44}] [expr {$pd_x + 0.275}] [expr {$pdy + 0.80}]
+tm::via PSC $pd_x $pscd_t
+tm::via2 PSC $pd_x $pscd_t
+foreach layer {via3 via4} {
+    kusl::rect $layer [expr {$pd_x - 0.07}] [expr {$pscd_t - 0.07}] [expr {$pd_x + 0.33}] [expr {$pscd_t + 0.33}]
+}
+kusl::rect metal5 [expr {$tx + 0.05}] [expr {$pscd_t - 0.07}] [expr {$pd_x + 0.33}] [expr {$pscd_t + 0.33}]
+kusl::rect metal5 [expr {$tx + 0.05}] [expr {$ty + 1.6}] [expr {$tx + 0.35}] [expr {$pscd_t + 0.33}]
+# XMPPI: source down to XPTRIP's VDDG column (clear of its TRIPB columns), drain down to SCR_PB's bar,
+# gate up to SCR_P's
+set vddg_x 10.28
+tm::m1 VDDG $vddg_x [expr {[dict get $lp TRIPB] + 0.2}] [expr {$vddg_x + 0.26}] [expr {$scrb_t + 0.18}]
+tm::m1 VDDG $vddg_x [expr {$scrb_t - 0.08}] [expr {$ppx + 0.59}] [expr {$ppy + 0.38}]
+tm::m1 SCR_PB [expr {$ppx + 0.84}] [expr {$scrb_t - 0.05}] [expr {$ppx + 1.10}] [expr {$ppy + 0.38}]
+tm::via SCR_PB [expr {$ppx + 0.84}] $scrb_t
+tm::m1 SCR_P [expr {$ppx + 0.585}] [expr {$scrp_t - 0.05}] [expr {$ppx + 0.845}] [expr {$scrp_t + 0.31}]
+tm::via SCR_P [expr {$ppx + 0.585}] $scrp_t
+# SCR_P's bar from its riser
+tm::via2 SCR_P 6.72 $scrp_t
+
 # Pins and rails
 tm::reach CLK [dict get $ug CLK] 0.05 0.6
 tm::reach FIRE [dict get $ln FIRE] [expr {$W - 0.6}] [expr {$W - 0.05}]

@@ -254,3 +254,21 @@ C {sg13g2_pr/cap_cmim.sym} 1120 2315 0 0 {name=CPS model=cap_cmim w=2.6u l=2.6u 
 C {lab_pin.sym} 1120 2285 0 0 {name=l237 sig_type=std_logic lab=PSC}
 C {lab_pin.sym} 1120 2345 0 1 {name=l238 sig_type=std_logic lab=VSS}
 T {P-screen delay: about 20% more REP capacitance, so FIRE comes later and the 4-5 kOhm span at FIRE_B widens in P screen} 1210 2355 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 2515 0 0 {name=MNPI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 2485 2 0 {name=l239 sig_type=std_logic lab=SCR_PB}
+C {lab_pin.sym} 140 2515 0 1 {name=l240 sig_type=std_logic lab=SCR_P}
+C {lab_pin.sym} 180 2545 2 0 {name=l241 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 2515 2 0 {name=l242 sig_type=std_logic lab=VSS}
+T {inverts SCR_P for PSC's pull-down} 250 2555 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2515 0 0 {name=MPPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2485 2 0 {name=l243 sig_type=std_logic lab=VDDG}
+C {lab_pin.sym} 620 2515 0 1 {name=l244 sig_type=std_logic lab=SCR_P}
+C {lab_pin.sym} 660 2545 2 0 {name=l245 sig_type=std_logic lab=SCR_PB}
+C {lab_pin.sym} 660 2515 2 0 {name=l246 sig_type=std_logic lab=VDDG}
+T {inverts SCR_P for PSC's pull-down} 730 2555 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2515 0 0 {name=MNPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 2485 2 0 {name=l247 sig_type=std_logic lab=PSC}
+C {lab_pin.sym} 1100 2515 0 1 {name=l248 sig_type=std_logic lab=SCR_PB}
+C {lab_pin.sym} 1140 2545 2 0 {name=l249 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 2515 2 0 {name=l250 sig_type=std_logic lab=VSS}
+T {holds PSC at VSS while SCR_P is low, so PSC never floats (the core's DC operating point needs it); off in P screen} 1210 2555 0 0 0.18 0.18 {layer=4}
