@@ -241,10 +241,12 @@ SCREEN_CELLS = {5: ("ap7k", "ap"), 10: ("ap10k", "ap"), 3: ("p5k", "p"), 12: ("p
 
 def screen(folder, vdd, tclk):
     """ap7k_flagged, ap10k_passes, p5k_flagged, p4k_passes from normal and screen reads of four cells, the count
-    of those four that are wrong (wrong_decisions), and each read's DEC - REF at FIRE_B's fall in mV."""
+    of those four that are wrong (wrong_decisions), each read's DEC - REF at FIRE_B's fall in mV, and the RD delay
+    of each read that moves RD, in ns."""
     data = load(os.path.join(folder, "screen.dat"))
     time = data["time"]
     dec, ref = column(data, "xtile.dec", "dec"), column(data, "xtile.ref", "ref")
+    rd = column(data, "rd")
     values, figures = {}, {}
     for read in counted(reads(data, 0, vdd, tclk)):
         if read.address not in SCREEN_CELLS:
@@ -261,6 +263,11 @@ def screen(folder, vdd, tclk):
         values[(name, mode)] = read.decided if read.decided == read.value else None
         if read.fire is not None:
             figures[f"{name}_{mode}_mv"] = (value_at(time, dec, read.fire) - value_at(time, ref, read.fire)) * 1e3
+        if read.decided is not None:
+            # the screen bench reads against no table, so time RD's move toward the value decided
+            moved = crossings(time, rd, vdd / 2, +1 if read.decided else -1, read.edge, read.edge + tclk)
+            if moved:
+                figures[f"{name}_{mode}_delay_ns"] = (moved[0] - read.edge) * 1e9
     missing = [f"{name} {mode}" for name, _ in SCREEN_CELLS.values() for mode in ("normal", "screen") if (name, mode) not in values]
     if missing:
         raise BenchError(f"no read of {', '.join(missing)}")

@@ -225,7 +225,7 @@ def test_energy_integrates_the_supply_per_read(tmp_path):
         readout.energy(str(tmp_path), VDD, TCLK)
 
 
-def screen_run(decisions):
+def screen_run(decisions, delays=None):
     """Reads of the screen bench: lead-in, then each cell normal and screened, deciding as given."""
     plan = [(0, 0, 0), (5, 0, 0), (5, 1, 0), (10, 0, 0), (10, 1, 0), (3, 0, 0), (3, 0, 1), (12, 0, 0), (12, 0, 1)]
     table = 0
@@ -234,7 +234,7 @@ def screen_run(decisions):
     addresses = [address for address, _, _ in plan]
     # Decisions differ per read of the same address, so build per read with `wrong`.
     wrong = {n for n, (address, _, _) in enumerate(plan) if n and ((table >> address) & 1) != decisions[n]}
-    data = synthetic(table, addresses, wrong=wrong)
+    data = synthetic(table, addresses, delays=delays, wrong=wrong)
     for n, (_, on_ap, on_p) in enumerate(plan):
         edge = LEAD + n * TCLK
         cycle = (data["time"] >= edge - TCLK / 2) & (data["time"] < edge + TCLK / 2)
@@ -263,6 +263,21 @@ def test_screen_counts_a_wrong_normal_read(tmp_path):
     write(tmp_path, "screen.dat", screen_run([0, 1, 0, 0, 1, 0, 1, 0, 0]))
     figures = readout.screen(str(tmp_path), VDD, TCLK)
     assert figures["ap10k_passes"] == 0 and figures["wrong_decisions"] == 1
+
+
+def test_screen_times_the_reads_that_move_rd(tmp_path):
+    # Reads 1 to 8 move RD 1.5 ns after their edge except the 5 kOhm cell's screen read, at 2.4 ns; reads that
+    # leave RD where it was (the 4 kOhm cell's two 0s after a 0) get no delay.
+    decisions = [0, 1, 0, 1, 1, 0, 1, 0, 0]
+    delays = [1.5e-9] * 9
+    delays[6] = 2.4e-9
+    data = screen_run(decisions, delays)
+    write(tmp_path, "screen.dat", data)
+    figures = readout.screen(str(tmp_path), VDD, TCLK)
+    assert figures["p5k_screen_delay_ns"] == pytest.approx(2.4, abs=0.02)
+    assert figures["ap7k_normal_delay_ns"] == pytest.approx(1.5, abs=0.02)
+    assert figures["p5k_normal_delay_ns"] == pytest.approx(1.5, abs=0.02)  # RD falls here
+    assert "p4k_screen_delay_ns" not in figures
 
 
 def wake_run(first_edge, right, kind, delay=1.5e-9, margin=0.08):

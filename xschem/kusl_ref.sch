@@ -18,7 +18,7 @@ C {iopin.sym} -160 120 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/rppd.sym} 160 230 0 0 {name=RSER w=1u l=8.7u model=rppd body=VSS spiceprefix=X b=0 m=1 value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"}
 C {lab_pin.sym} 160 200 0 0 {name=l1 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 160 260 0 1 {name=l2 sig_type=std_logic lab=VSS}
-T {series leg, about 2.3 kOhm: with the trim, the AP screen flips at 8.35 kOhm at tt (flip bench)} 250 270 0 0 0.18 0.18 {layer=4}
+T {series leg, about 2.3 kOhm: with the trim, the AP screen flips at 8.39 kOhm at tt (flip bench)} 250 270 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 230 0 0 {name=MBYP l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 200 2 0 {name=l3 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 620 230 0 1 {name=l4 sig_type=std_logic lab=BYP}
@@ -34,7 +34,7 @@ T {always-on copy of the bypass, so the cells see its resistance too} 1210 270 0
 C {sg13g2_pr/rppd.sym} 1600 230 0 0 {name=RPAR w=0.5u l=30.5u model=rppd body=VSS spiceprefix=X b=0 m=1 value=\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\"}
 C {lab_pin.sym} 1600 200 0 0 {name=l11 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 1600 260 0 1 {name=l12 sig_type=std_logic lab=PX}
-T {parallel leg, about 16.5 kOhm with its switch: the P screen flips at 4.45 kOhm at tt (flip bench)} 1690 270 0 0 0.18 0.18 {layer=4}
+T {parallel leg, about 16.7 kOhm with its switch: the P screen flips at 4.43 kOhm at tt (flip bench)} 1690 270 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 430 0 0 {name=MPAR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 400 2 0 {name=l13 sig_type=std_logic lab=PX}
 C {lab_pin.sym} 140 430 0 1 {name=l14 sig_type=std_logic lab=PEN}
