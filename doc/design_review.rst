@@ -8,8 +8,10 @@ while drawing the core, gave D1 to D5. A fifth, by a reviewer given only the spe
 the proposal, worked cases through the energy change and a differential set and reset (E1, E2). A sixth
 reading, of the drawn and extracted core, gave T1 to T10; the rows T1, T2, T4 to T6, T8 and T9 below are
 those that the read path's redraw answers, and their figures come from the clean-clone CI run of commit
-5c64575 on 2026-12-24 unless they say otherwise (T3, T7 and T10, on the screens and the decision's flip,
-are not built yet). Each row gives the failing case, its severity, the fix, and the
+5c64575 on 2026-12-24 unless they say otherwise; T3, T7 and T10, on the screens and the decision's flip,
+name their own run. A seventh reading, by a reviewer given only the specification, the plan and the
+proposal for the flip and the screens, worked cases through that change (U1 to U4, in their own table
+below). Each row gives the failing case, its severity, the fix, and the
 run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the schematic; the figures of rows S and D come from
 `signoff sim` runs of signoff/kusl.toml on 2026-12-23, on the extracted core, unless they say otherwise.
 
@@ -196,6 +198,17 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
        StrongARM had become faster (T9), so that the P margin at FIRE_B is 65 mV or more at ss_cold. The trip stage and its held stage to FIRE_B were kept: the sharper
        trip with one stage was not needed for the budget and was not built.
      - readall's stage figures and row sensing_margin: FIRE_B falls 0.90 ns after the edge at tt and 1.35 ns at ss_cold; the P margin at FIRE_B is 66.0 mV at ss_cold and 60.5 to 87.3 mV over the five corners (same run).
+   * - T3
+     - The parallel screen passed a 5 kOhm cell in 1 of 30 mismatch samples at tt: its split lay 9.8 mV
+       above zero against a decision that flipped at +8.2 mV, because the screen legs had been sized for a
+       flip at R_ref (screen flips 4.89 and 9.05 kOhm at tt, model).
+     - High
+     - The screen legs sized through the actual decision, read after a lead-in: the series leg 8.7 um and
+       the parallel leg 5 x 6.1 um, so the AP screen flips at 8.39 kOhm and the P screen at 4.43 kOhm at tt
+       (flip bench); a count of wrong screen decisions over 30 fixed-seed samples at tt and at ss_cold.
+     - Row screen_mismatch: no wrong decision in 30 samples at tt nor in 30 at ss_cold; row
+       screen_cases_from_flip: each screen case 18.4 mV (4 kOhm, fs_cold) or more from its flip at every
+       corner; rows screen_ap_flip and screen_p_flip: 8.10 to 8.60 and 4.28 to 4.52 kOhm (CI run of 1fc5f63).
    * - T4
      - The StrongARM's own threshold, +6 to +8 mV, was set by its layout, and the next redraw could move
        it either way.
@@ -206,7 +219,7 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
        pair at L 0.16 um (T9) XN's balancing bar was lengthened.
      - Offset bench without mismatch (signoff sim offset --samples 0, 2026-12-24, on the netlist of the
        CI run): +0.66 mV at tt, +0.12 mV at ss_cold, +1.21 mV at ff_hot, from +6.05 mV before the redraw;
-       decision bench over 30 samples at tt: sigma 5.66 mV; the model's decision threshold 2.09 mV with the converter's V0 of -5.06 mV, a normal-mode flip at 5.95 kOhm (CI run). Centring the flip and the screens on it is the next work (T3, T7, T10, not built here).
+       decision bench over 30 samples at tt: sigma 5.66 mV; the model's decision threshold 2.09 mV with the converter's V0 of -5.06 mV, a normal-mode flip at 5.95 kOhm (CI run). The flip is now placed by a sized element and the screens centred on it (T3, T7, T10).
    * - T5
      - Energy per read was at its limit, 1.492 pJ at tt, much of it the clocked nets' wire.
      - Medium
@@ -220,6 +233,19 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
        decision benches at 20 ps steps, the latch's balance search to 14 halvings, the decision's search
        without its two end reads, the wake scan ended after five right points running.
      - The clean-clone run of 5c64575 (.ci/run with an empty HOME) took 22 min 35 s on 8 cores, the tile's spec check 1,084 s of it, against 35 min 10 s for 860b0d9.
+   * - T7
+     - The +-2 mV target could not be met by the StrongARM alone: V0, the split with equal legs, was -9.3
+       mV, so even a perfect StrongARM left the flip at about 5.93 kOhm, and where it sat was nobody's
+       choice.
+     - Medium
+     - The StrongARM's own threshold held within +-2 mV (T4); V0 printed by the core bench at every corner,
+       both with the cell equal to the reference junctions and with equal paths (the cell carrying a copy of
+       the trim), each with a budget (rows core_v0, -16 to -6 mV, and core_v0_paths, -10 to 0 mV); the
+       normal-mode flip placed by a 180 Ohm rppd trim in series with the reference junctions at about
+       1.07 R_ref, the model's failure rate beside it; every flip read after a lead-in read.
+     - Core bench: V0 -8.7 to -11.7 mV and with equal paths -4.4 to -7.5 mV over the five corners; flip bench: the
+       normal-mode flip 6.05 to 6.19 kOhm (row decision_flip); model at tt: 6.35 % per bit with the flip
+       at 1.066 R_ref, 7.27 % were it at R_ref and 6.22 % at 1.1 R_ref (CI run of 1fc5f63).
    * - T8
      - The sensing margin was read at FIRE's rise, 0.17 to 0.25 ns after the StrongARM fires on FIRE_B's
        fall.
@@ -243,3 +269,69 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
        name the extracted core and the schematic do not share), CLRB rises before the StrongARM's output
        crosses VDD/2 by 0.060 ns at tt, 0.071 at ff_hot, 0.001 at sf_hot, 0.101 at fs_cold and 0.118 ns
        at ss_cold: met, by 1 ps only at sf_hot.
+   * - T10
+     - A P screen centred at tt still kept only about 2 sigma at ss_cold: its 4-to-5 kOhm span at FIRE_B
+       (36 to 39 mV at fs_cold, sf_hot and ss_cold) left about 18 mV a side at best, and the parallel
+       leg's rppd moved the flip with the resistor corner.
+     - Medium
+     - A 2.6 um MIM capacitor joined to the replica node by a switch on SCR_P makes FIRE about 0.3 ns later
+       in P screen only, which widens the span by 12 to 17 %; each screen case held 17 mV (3 sigma) from
+       its flip at every corner by a row; the count over mismatch at tt and at ss_cold (T3). The leg does
+       not cancel rppd's corner shift: the P-screen flip is 4.28 kOhm at ff_hot, under the plan's window
+       (signoff/pending, p_screen_window).
+     - Rows screen_cases_from_flip (18.4 to 23.1 mV over the corners, least at fs_cold) and
+       normal_cases_from_flip (18.6 to 31.5 mV, least at sf_hot); row sensing_margin, whose P side the
+       trim raised: 65.8 mV (fs_cold) to 93.6 mV (ff_hot), the AP side setting it at sf_hot (68.5 mV) (CI run of 1fc5f63).
+
+Review of the flip and screen change
+------------------------------------
+
+The proposal: a series rppd trim in the reference to place the normal-mode flip near 1.1 R_ref; the
+screen legs resized through the actual decision; flips read after a lead-in; a bench of the flips in the
+three modes with each screen case's distance from its flip; a screen count over mismatch at tt and
+ss_cold. The reviewer fitted the law to the five corners' screen-bench splits of the core before the
+change and worked the cases through it by arithmetic (no simulation). Four findings held; U1 changed the
+plan (a P-screen capacitor on the replica), U2 the trim's value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by, and result now
+   * - U1
+     - With a plain rppd leg the P screen cannot keep 17 mV a side at every corner: the span between 4 and
+       5 kOhm at FIRE_B was 36.3 mV at fs_cold and 36.7 mV at sf_hot, so a flip centred at each corner kept
+       at most about 18 mV, and a shorter leg moves more with rppd (best single leg: 15.7 mV worst case).
+     - Medium
+     - The span widened in P screen only: FIRE later there (a switched MIM capacitor on the replica node,
+       2.6 um square); the P screen judged by each case's distance from the flip, the kOhm window kept as a
+       budget. A current boost in P screen was tried and gave 2 % (Design failures, "Fifth pass").
+     - Row screen_cases_from_flip: 18.4 mV least (4 kOhm, fs_cold) (CI run of 1fc5f63). The P-screen flip at
+       ff_hot, 4.28 kOhm, is outside the window (signoff/pending).
+   * - U2
+     - A trim for 1.1 R_ref leaves the 7 kOhm weak antiparallel case 13.7 mV from the flip at sf_hot in
+       normal mode (2.4 sigma), and no row held the normal-mode cases.
+     - Medium
+     - The trim at 180 Ohm (flip about 1.07 R_ref); the 5 and 7 kOhm cases in normal mode held 17 mV from
+       the flip by a row.
+     - Row normal_cases_from_flip: 18.6 mV least (7 kOhm, sf_hot); model at tt: 6.35 % per bit against
+       6.22 % at 1.1 R_ref (CI run of 1fc5f63).
+   * - U3
+     - Thirty samples with no failure cannot show 3 sigma (a 2 sigma case passes all 30 half the time), and
+       tt and ss_cold are not the corners where the P screen is thinnest.
+     - Low
+     - The count stays as the plan asks, and the 17 mV rows hold every corner on the nominal netlist; the
+       datasheet gives each case's sampled mean and sigma at tt and ss_cold.
+     - Row screen_mismatch: no wrong decision in 60 samples; the screen reads' splits have a sigma of 4.8 to 6.6 mV (datasheet,
+       "Production screens").
+   * - U4
+     - V0 with the trim mixes the designed shift with the layout's own imbalance, so a new 3 mV asymmetry
+       would hide inside the trim's corner spread.
+     - Low
+     - The core bench prints V0 twice: with the cell equal to the reference junctions, and with the cell
+       carrying a copy of the trim (the layout's own imbalance), each with its budget.
+     - Rows core_v0 and core_v0_paths (CI run of 1fc5f63).

@@ -18,10 +18,11 @@ bit 1) with the oxide-thickness and radius spread of the specification (`spice/m
       in sleep and ~1 ns after release (SLEEP through an rppd delay)
  TAIL ─► cross-coupled PMOS pair with ratioed diode loads ─► DEC, REF
  DEC ─ 4-level NMOS tree (A3..A0) ─ BL0..BL15 ─ 16 MTJs ─ SL ─ on-copy of bypass ─ VSS
- REF ─ dummy tree (4 on, 4 off) ─ RT ─ 2 x (P||AP MTJ pair) ─ RB ─ series rppd leg || bypass NMOS ─ VSS
+ REF ─ dummy tree (4 on, 4 off) ─ RT ─ 2 x (P||AP MTJ pair) ─ RB ─ rppd trim ─ series rppd leg || bypass NMOS ─ VSS
                                   RT ─ parallel rppd leg ─ NMOS (on in P-screen) ─ VSS; off copy on DEC
  DEC, REF ─► PMOS-input StrongARM (FIRE_B) ─► skewed inverters ─► SR latch ─► RD ─► sg13g2_dfrbpq_1 ─► Q
  CLK ─► kusl_timing: RST (precharge), EN_B (current source), FIRE_B (replica-timed), CLR (power-up clear)
+ SCR_P ─► kusl_timing: a MIM capacitor joins the replica node, so FIRE comes later in P-screen
  SR latch ─► RUN (falls once set or reset fires) ─► kusl_timing: EN_B up, current source off
 ```
 
@@ -37,33 +38,39 @@ with their reasons, in `signoff/pending`. `python3 doc/results.py VALUES.csv` wr
 |---|---|---|---|---|---|---|---|---|---|
 | read_all_typical | ≥ 32 | bits | 32 |  |  |  |  | extracted | met |
 | read_all | ≥ 32 | bits | 32 | 32 | 32 | 32 | 32 | extracted | met |
-| read_delay | ≤ 2.5 | ns | 1.369 | 2.204 | 1.153 | 1.585 | 1.766 | extracted | met |
-| sensing_margin | ≥ 50 | mV | 68.72 | 65.99 | 87.33 | 64.09 | 60.53 | extracted | met |
+| read_delay | ≤ 2.5 | ns | 1.372 | 2.199 | 1.148 | 1.589 | 1.771 | extracted | met |
+| sensing_margin | ≥ 50 | mV | 74.46 | 72.32 | 93.59 | 68.51 | 65.76 | extracted | met |
 | latch_offset_sigma | ≤ 10 | mV | 4.236 |  |  |  |  | extracted | met |
-| wake_time | ≤ 15 | ns | 3.114 | 8.968 | 2.443 | 5.382 | 4.926 | extracted | met |
-| energy_per_read | ≤ 1.5 | pJ | 1.053 |  |  |  |  | extracted | met |
+| wake_time | ≤ 15 | ns | 3.114 | 8.982 | 2.443 | 5.382 | 4.932 | extracted | met |
+| energy_per_read | ≤ 1.5 | pJ | 1.054 |  |  |  |  | extracted | met |
 | standby_current | ≤ 50 | nA |  |  | 20.73 |  |  | extracted | met |
 | screen_ap_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_ap_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
-| model_margin_agreement | ≤ 15 | % | 0.1856 |  |  |  |  | model on the extracted core | met |
-| model_fail_rate | ≤ 10 | % | 6.501 |  |  |  |  | model on the extracted core | met (stretch) |
+| model_margin_agreement | ≤ 15 | % | 0.3191 |  |  |  |  | model on the extracted core | met |
+| model_fail_rate | ≤ 10 | % | 6.35 |  |  |  |  | model on the extracted core | met (stretch) |
 | scan_bench | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_reset | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_routed | ≤ 0 |  | 0 |  |  |  |  | routed, OpenROAD | met |
 | scan_setup_slack | ≥ 0 | ns | 2.067 |  |  |  |  | routed, OpenROAD | met |
 | scan_hold_slack | ≥ 0 | ns | 0.0892 |  |  |  |  | routed, OpenROAD | met |
 | read_address_tables | ≥ 64 | bits | 64 |  |  |  |  | extracted | met |
-| converter_loop_gain | ≤ 0.9 |  | 0.733 | 0.8171 | 0.6915 | 0.7235 | 0.7943 | extracted | met |
-| loop_gain_read_state | ≥ 20 | uA | 39.16 | 37.28 | 39.88 | 38.69 | 37.83 | extracted | met |
+| converter_loop_gain | ≤ 0.9 |  | 0.7333 | 0.82 | 0.6916 | 0.7244 | 0.7952 | extracted | met |
+| loop_gain_read_state | ≥ 20 | uA | 39.18 | 37.33 | 39.89 | 38.72 | 37.87 | extracted | met |
 | latch_small_inputs | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | latch_small_inputs_mismatch | ≤ 0 |  | 0 |  |  |  |  | extracted | met |
-| decision_offset_sigma | ≤ 7.2 | mV | 5.66 |  |  |  |  | extracted | met |
+| decision_offset_sigma | ≤ 7.2 | mV | 5.537 |  |  |  |  | extracted | met |
+| decision_flip | ≥ 5950 and ≤ 6300 | Ohm | 6101 | 6101 | 6048 | 6194 | 6077 | extracted | met |
+| normal_cases_from_flip | ≥ 17 | mV | 23.01 | 23.48 | 31.47 | 18.61 | 21.56 | extracted | met |
+| screen_ap_flip | ≥ 7000 and ≤ 10000 | Ohm | 8389 | 8600 | 8096 | 8541 | 8342 | extracted | met |
+| screen_p_flip | ≥ 4000 and ≤ 5000 | Ohm | 4424 | 4518 | 4275 | 4479 | 4408 | extracted | met |
+| screen_cases_from_flip | ≥ 17 | mV | 23.11 | 20.18 | 19.69 | 21.13 | 18.45 | extracted | met |
+| screen_mismatch | ≤ 0 |  | 0 | 0 |  |  |  | extracted | met |
 | latch_offset_sigma_cm025 | ≤ 10 | mV | 4.388 |  |  |  |  | extracted | met (stretch) |
-| reference_balance | ≥ -5 and ≤ 5 | fF | -1.044 | -2.191 | -0.8037 | -2.14 | -1.495 | extracted | met |
+| reference_balance | ≥ -5 and ≤ 5 | fF | -1.351 | -2.653 | -0.9644 | -2.39 | -1.885 | extracted | met |
 
-Figures: the clean-clone CI run of 2026-12-24 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 5c64575, 22 min 35 s on 8 cores), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 60.8 mV (fs_cold) to 87.8 mV (ff_hot) in the same run; every sign-off item of both configurations met.
+Figures: the clean-clone CI runs of commit 1fc5f63 on 2026-12-24 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml`; two runs, equal figures; 23 min 44 s on 8 cores for the one run alone), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 66.0 mV (fs_cold) to 94.1 mV (ff_hot), core_v0 -8.7 to -11.7 mV and core_v0_paths -4.4 to -7.5 mV in the same run; every sign-off item of both configurations met.
 
 ## Use
 
@@ -89,7 +96,7 @@ corner, as CI runs it):
     make test
 
 `make sim-BENCH CORNER=ss_cold` runs any bench of `signoff/kusl.toml` at one corner. `make crossings`
-runs the block benches on the schematics at six crossing corners outside CI and writes `doc/crossings.md`.
+runs the block benches on the extracted core at six crossing corners outside CI and writes `doc/crossings.md`.
 
 Run the read-error model on the extracted core at tt (margin law, offset, noise, failure rates):
 
@@ -114,10 +121,10 @@ The flip-flop presents read n at Q after edge n + 1.
 |---|---|---|
 | kusl_adrv | address drivers, true and complement | A3..A0 SEL3..SEL0 SELB3..SELB0 VDDG VSS |
 | kusl_tree | 4-level NMOS tree and dummy tree | DEC REF RT BL15..BL0 SEL3..SEL0 SELB3..SELB0 VDDG VSS |
-| kusl_ref | reference legs, screen switches and their cell-side copies | DEC RT RB SL SCR_AP SCR_P VDDG VSS |
+| kusl_ref | reference trim, screen legs, screen switches and their cell-side copies | DEC RT RB SL SCR_AP SCR_P VDDG VSS |
 | kusl_isrc | header power gate, bias diode, clocked current source | VDD VDDG SLEEP IBIAS VBP EN_B TAIL VSS |
 | kusl_conv | cross-coupled PMOS converter, reset NMOS | TAIL DEC REF RST VDDG VSS |
-| kusl_timing | clock buffers, replica-timed FIRE (held until CLK falls), EN_B = NAND(CLK, RUN), power-up clear | CLK SLEEP VBP RUN RST EN_B FIRE FIRE_B CLR VDDG VSS |
+| kusl_timing | clock buffers, replica-timed FIRE (held until CLK falls, later in P screen), EN_B = NAND(CLK, RUN), power-up clear | CLK SLEEP VBP RUN SCR_P RST EN_B FIRE FIRE_B CLR VDDG VSS |
 | kusl_sa | PMOS-input StrongARM latch | INP INN FIRE_B OUTP OUTN VDDG VSS |
 | kusl_sr | skewed inverters, SR latch, RD driver, RUN = SETB AND RSTB | OUTP OUTN CLR RD RUN VDDG VSS |
 
@@ -135,15 +142,17 @@ from its extracted layout. The tile's pins are VDD VSS SLEEP IBIAS CLK A3..A0 SC
 | IBIAS | bias | the system sinks 10 uA from it while awake, 0 in sleep |
 | CLK | in | read clock, tclk = 10 ns; held low in sleep |
 | A3..A0 | in | address; change only while CLK is low, at least 2 ns before the rising edge |
-| SCR_AP | in | 1 raises the reference to about 8.4 kOhm (antiparallel screen) |
-| SCR_P | in | 1 lowers the reference to about 4.5 kOhm (parallel screen) |
+| SCR_AP | in | 1 raises the reference: the read flips at about 8.4 kOhm (antiparallel screen) |
+| SCR_P | in | 1 lowers the reference: the read flips at about 4.4 kOhm (parallel screen); FIRE comes later in this mode |
 | RD | out | read data, written by every read about 1.37 ns after the rising edge at tt and 2.20 ns at ss_cold |
 | Q | out | RD registered on the next rising edge |
 
 After SLEEP falls, CLR holds RD at 0 until the first read fires, and the first rising edge may come
-1.5 ns after release at tt and ff_hot, 2.5 ns at fs_cold, 3 ns at sf_hot and 6.5 ns at ss_cold (the wake bench's grid; wake_time in the results for every corner). A cell reads 1 in normal mode above the 5.71 kOhm reference.
+1.5 ns after release at tt and ff_hot, 2.5 ns at fs_cold, 3 ns at sf_hot and 6.5 ns at ss_cold (the wake bench's grid; wake_time in the results for every corner). A cell reads 1 in normal mode above
+about 6.1 kOhm, 1.07 times the 5.71 kOhm of the reference junctions: a 180 Ohm trim in series with them
+places the flip there by design (see the datasheet's "Production screens" and "Read-error model").
 In antiparallel-screen mode a cell that reads 0 is marginal, and in parallel-screen mode a cell that reads 1 is.
-Both screen pins high is not a use; the tile then reads against about 6 kOhm and nothing is harmed.
+Both screen pins high is not a use; the tile then reads against about 5.5 kOhm (computed from the legs, not simulated) and nothing is harmed.
 
 ### Schematic conventions
 
@@ -160,15 +169,15 @@ inverter are the kit's cells, simulated from the kit's own layout, extracted.
 |---|---|---|
 | readall | the checkerboard and its complement in Gray order, after a lead-in, so that every read moves RD; a read counts only if the StrongARM decides right and RD crosses to that value within its own cycle; for the slowest read it prints each stage's time after the edge (EN_B falls, FIRE_B falls, the winning StrongARM output at VDD/2, SETB or RSTB falls, RD at 50%) and the least P margin, as figures with no row | read_all_typical, read_all, read_delay, sensing_margin |
 | addrmap | four tables, bit = A0, A1, A2 and A3, every value checked: a swapped or reversed address line fails | read_address_tables |
-| screen | 7 kOhm and 10 kOhm AP cells, 5 kOhm and 4 kOhm P cells, each read normally and in its screen mode | screen_* |
+| screen | 7 kOhm and 10 kOhm AP cells, 5 kOhm and 4 kOhm P cells, each read normally and in its screen mode; each read's split at FIRE_B; the count of the four cases judged wrong, over 30 fixed-seed samples at tt and at ss_cold | screen_ap_weak, screen_ap_good, screen_p_weak, screen_p_good, screen_mismatch |
 | wake | the first edge stepped from 1 ns after release on a 0.5 ns grid, up to 13 ns or until the deck sees five points running right; the first read of an AP and of a P cell must give what every read gives (the right decision, RD right within 2.5 ns of the edge, \|DEC - REF\| of 50 mV at FIRE_B's fall), there and at the next two steps, judged on every point run | wake_time |
 | energy | energy from VDD over the 32 reads of readall, bias included | energy_per_read |
 | standby | supply current asleep, averaged over the last 0.5 us of a 2 us transient | standby_current |
 | offset | the StrongARM alone, fed through 5 kOhm at the common mode that DEC and REF have at FIRE_B's fall on a P read, loaded by kusl_sr and the flip-flop, offset found by bisection; 30 fixed-seed samples; the offset at 0.25 V is printed beside it | latch_offset_sigma, latch_offset_sigma_cm025 (stretch) |
 | latch | the StrongARM, SR latch and flip-flop at inputs of +-1, +-3 and +-10 mV: reads in which both set and reset pulse, or RD differs from the StrongARM's decision | latch_small_inputs, latch_small_inputs_mismatch |
-| decision | the drawn core with bench resistors: the cell resistance at which the decision flips, referred to DEC - REF by the margin per ohm of the same run; 30 fixed-seed samples | decision_offset_sigma |
+| flip | the drawn core with bench resistors, each read after a lead-in read: in normal, AP-screen and P-screen mode, the cell resistance at which the decision flips (eight halvings), the split at the flip, and each screen case's split at FIRE_B less that split, signed so that a right decision is positive (5 and 7 kOhm in normal mode, 7 and 10 kOhm in AP screen, 4 and 5 kOhm in P screen) | decision_flip, normal_cases_from_flip, screen_ap_flip, screen_p_flip, screen_cases_from_flip |
 | frontend | the drawn core with MTJs: margins at FIRE_B's fall, loop gain at the AP-screen balance point, C(REF) - C(DEC) from the 2x2 admittance at 500 MHz, and the source current at those two operating points | converter_loop_gain, reference_balance, loop_gain_read_state |
-| core | the drawn core alone (`signoff/kusl_core.toml`), junctions as bench resistors (10 kOhm, 4 kOhm, the reference as four junctions): margin at FIRE_B's fall | core_margin |
+| core | the drawn core alone (`signoff/kusl_core.toml`), junctions as bench resistors (10 kOhm, 4 kOhm, the reference as four junctions): margin at FIRE_B's fall; V0, the split with the cell equal to the reference junctions, and with equal paths (the cell carrying a copy of the trim) | core_margin, core_v0, core_v0_paths |
 
 The read checks are in `benches/readout.py` and `benches/latchreads.py`, which the benches run on their
 waveforms, and the frontend bench's loop gain and capacitances are solved in `benches/smallsignal.py`

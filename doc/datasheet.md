@@ -22,12 +22,12 @@ project's list of open items (`signoff/pending`).
 | IBIAS | bias | the system sinks 10 uA from it while awake, 0 in sleep |
 | CLK | in | read clock, 10 ns period, 50 % duty; held low in sleep |
 | A3..A0 | in | cell address; change only while CLK is low, at least 2 ns before the rising edge |
-| SCR_AP | in | 1 raises the reference to about 8.4 kOhm (antiparallel screen) |
-| SCR_P | in | 1 lowers the reference to about 4.47 kOhm (parallel screen) |
+| SCR_AP | in | 1 raises the reference: a cell reads 1 above about 8.4 kOhm (antiparallel screen) |
+| SCR_P | in | 1 lowers the reference: a cell reads 1 above about 4.4 kOhm (parallel screen); FIRE comes later |
 | RD | out | read data, written by every read |
 | Q | out | RD registered on the next rising CLK edge (sg13g2_dfrbpq_1 behind the power gate) |
 
-Both screen pins high is not a use: the tile then reads against about 6 kOhm and nothing is harmed.
+Both screen pins high is not a use: the tile then reads against about 5.5 kOhm (computed from the legs, not simulated) and nothing is harmed.
 
 ## Operating conditions
 
@@ -62,13 +62,14 @@ a sequencer that drives A on the falling edge takes read n's Q at edge n+2.
 ![two reads](read_tt.png)
 
 Two reads at tt on the extracted core (reads 7 and 8 of the readall bench's checkerboard, from the energy
-bench's waveforms in the clean-clone CI run of 5c64575, 2026-12-24; drawn by `doc/read_plot.py`).
+bench's waveforms in the clean-clone CI run of 1fc5f63, 2026-12-24; drawn by `doc/read_plot.py`).
 
 ![DEC - REF against the cell](margin_corners.png)
 
 DEC - REF at FIRE_B's fall against the read cell's resistance at the five corners, on the extracted core
-(`make curves`: the sweep bench on commit 5c64575, the core of the CI run above, 2026-12-24).
-The P side (4 kOhm) sets the sensing margin: 59 mV at fs_cold to 83 mV at ff_hot.
+(`make curves`: the sweep bench on commit 1fc5f63, the core of the CI run above, 2026-12-24).
+The curves cross zero near 6 kOhm, below the normal-mode flip by the decision's own threshold (about
+1 mV of split; the flips are in "Production screens"). The row sensing_margin takes the lesser side.
 
 ## Wake sequence
 
@@ -98,42 +99,91 @@ the edge until then.
 |---|---|---|---|---|---|---|---|---|---|
 | read_all_typical | ≥ 32 | bits | 32 |  |  |  |  | extracted | met |
 | read_all | ≥ 32 | bits | 32 | 32 | 32 | 32 | 32 | extracted | met |
-| read_delay | ≤ 2.5 | ns | 1.369 | 2.204 | 1.153 | 1.585 | 1.766 | extracted | met |
-| sensing_margin | ≥ 50 | mV | 68.72 | 65.99 | 87.33 | 64.09 | 60.53 | extracted | met |
+| read_delay | ≤ 2.5 | ns | 1.372 | 2.199 | 1.148 | 1.589 | 1.771 | extracted | met |
+| sensing_margin | ≥ 50 | mV | 74.46 | 72.32 | 93.59 | 68.51 | 65.76 | extracted | met |
 | latch_offset_sigma | ≤ 10 | mV | 4.236 |  |  |  |  | extracted | met |
-| wake_time | ≤ 15 | ns | 3.114 | 8.968 | 2.443 | 5.382 | 4.926 | extracted | met |
-| energy_per_read | ≤ 1.5 | pJ | 1.053 |  |  |  |  | extracted | met |
+| wake_time | ≤ 15 | ns | 3.114 | 8.982 | 2.443 | 5.382 | 4.932 | extracted | met |
+| energy_per_read | ≤ 1.5 | pJ | 1.054 |  |  |  |  | extracted | met |
 | standby_current | ≤ 50 | nA |  |  | 20.73 |  |  | extracted | met |
 | screen_ap_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_ap_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_weak | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
 | screen_p_good | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted | met |
-| model_margin_agreement | ≤ 15 | % | 0.1856 |  |  |  |  | model on the extracted core | met |
-| model_fail_rate | ≤ 10 | % | 6.501 |  |  |  |  | model on the extracted core | met (stretch) |
+| model_margin_agreement | ≤ 15 | % | 0.3191 |  |  |  |  | model on the extracted core | met |
+| model_fail_rate | ≤ 10 | % | 6.35 |  |  |  |  | model on the extracted core | met (stretch) |
 | scan_bench | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_reset | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | scan_routed | ≤ 0 |  | 0 |  |  |  |  | routed, OpenROAD | met |
 | scan_setup_slack | ≥ 0 | ns | 2.067 |  |  |  |  | routed, OpenROAD | met |
 | scan_hold_slack | ≥ 0 | ns | 0.0892 |  |  |  |  | routed, OpenROAD | met |
 | read_address_tables | ≥ 64 | bits | 64 |  |  |  |  | extracted | met |
-| converter_loop_gain | ≤ 0.9 |  | 0.733 | 0.8171 | 0.6915 | 0.7235 | 0.7943 | extracted | met |
-| loop_gain_read_state | ≥ 20 | uA | 39.16 | 37.28 | 39.88 | 38.69 | 37.83 | extracted | met |
+| converter_loop_gain | ≤ 0.9 |  | 0.7333 | 0.82 | 0.6916 | 0.7244 | 0.7952 | extracted | met |
+| loop_gain_read_state | ≥ 20 | uA | 39.18 | 37.33 | 39.89 | 38.72 | 37.87 | extracted | met |
 | latch_small_inputs | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | latch_small_inputs_mismatch | ≤ 0 |  | 0 |  |  |  |  | extracted | met |
-| decision_offset_sigma | ≤ 7.2 | mV | 5.66 |  |  |  |  | extracted | met |
+| decision_offset_sigma | ≤ 7.2 | mV | 5.537 |  |  |  |  | extracted | met |
+| decision_flip | ≥ 5950 and ≤ 6300 | Ohm | 6101 | 6101 | 6048 | 6194 | 6077 | extracted | met |
+| normal_cases_from_flip | ≥ 17 | mV | 23.01 | 23.48 | 31.47 | 18.61 | 21.56 | extracted | met |
+| screen_ap_flip | ≥ 7000 and ≤ 10000 | Ohm | 8389 | 8600 | 8096 | 8541 | 8342 | extracted | met |
+| screen_p_flip | ≥ 4000 and ≤ 5000 | Ohm | 4424 | 4518 | 4275 | 4479 | 4408 | extracted | met |
+| screen_cases_from_flip | ≥ 17 | mV | 23.11 | 20.18 | 19.69 | 21.13 | 18.45 | extracted | met |
+| screen_mismatch | ≤ 0 |  | 0 | 0 |  |  |  | extracted | met |
 | latch_offset_sigma_cm025 | ≤ 10 | mV | 4.388 |  |  |  |  | extracted | met (stretch) |
-| reference_balance | ≥ -5 and ≤ 5 | fF | -1.044 | -2.191 | -0.8037 | -2.14 | -1.495 | extracted | met |
+| reference_balance | ≥ -5 and ≤ 5 | fF | -1.351 | -2.653 | -0.9644 | -2.39 | -1.885 | extracted | met |
 
-Figures: the clean-clone CI run of 2026-12-24 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml` of commit 5c64575, 22 min 35 s on 8 cores), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 60.8 mV (fs_cold) to 87.8 mV (ff_hot) in the same run; every sign-off item of both configurations met.
+Figures: the clean-clone CI runs of commit 1fc5f63 on 2026-12-24 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml`; two runs, equal figures; 23 min 44 s on 8 cores for the one run alone), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 66.0 mV (fs_cold) to 94.1 mV (ff_hot), core_v0 -8.7 to -11.7 mV and core_v0_paths -4.4 to -7.5 mV in the same run; every sign-off item of both configurations met.
 
 ## Production screens
 
-A tester runs every address three times: in normal mode, with SCR_AP = 1 and with SCR_P = 1. A cell
-that reads 1 in normal mode but 0 in the antiparallel screen is a weak antiparallel cell (its resistance
-lies between the normal reference of 5.71 kOhm and the screen's 8.4 kOhm); a cell that reads 0 in normal
-mode but 1 in the parallel screen is a weak parallel cell (between 4.47 and 5.71 kOhm). The rows
-screen_ap_weak, screen_ap_good, screen_p_weak and screen_p_good hold the specification's cases (7 and
-10 kOhm antiparallel, 5 and 4 kOhm parallel) at every corner on the extracted core.
+A tester runs every address three times: in normal mode, with SCR_AP = 1 and with SCR_P = 1 (never both).
+A cell that reads 1 in normal mode but 0 with SCR_AP = 1 is a weak antiparallel cell, its resistance
+between the normal-mode flip and the AP-screen flip; a cell that reads 0 in normal mode but 1 with
+SCR_P = 1 is a weak parallel cell, between the P-screen flip and the normal-mode flip. The flips are the
+cell resistances at which the decision turns, through the actual converter and StrongARM, each read after
+a lead-in read (flip bench, extracted core):
+
+| mode | pins | placed at | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|
+| normal | both 0 | about 1.07 R_ref, by the reference's 180 Ohm trim | 6.10 | 6.10 | 6.05 | 6.19 | 6.08 kOhm |
+| AP screen | SCR_AP = 1 | 8.37 kOhm = sqrt(7 x 10) at tt | 8.39 | 8.60 | 8.10 | 8.54 | 8.34 kOhm |
+| P screen | SCR_P = 1 | 4.47 kOhm = sqrt(4 x 5) at tt | 4.42 | 4.52 | 4.28 | 4.48 | 4.41 kOhm |
+
+Each of the specification's screen cases splits from its mode's flip by at least 17 mV, three sigma of the
+decision, at every corner (rows normal_cases_from_flip and screen_cases_from_flip; mV of DEC - REF at
+FIRE_B's fall less the split at the flip, positive when the decision is right):
+
+| case | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| 5 kOhm, normal (reads 0) | 35.3 | 34.8 | 43.4 | 34.2 | 31.0 |
+| 7 kOhm, normal (reads 1) | 23.0 | 23.5 | 31.5 | 18.6 | 21.6 |
+| 7 kOhm, AP screen (reads 0: flagged) | 28.7 | 34.1 | 29.9 | 29.0 | 25.6 |
+| 10 kOhm, AP screen (reads 1: passes) | 25.4 | 23.4 | 39.6 | 21.1 | 24.5 |
+| 4 kOhm, P screen (reads 0: passes) | 23.1 | 23.6 | 19.7 | 22.4 | 18.4 |
+| 5 kOhm, P screen (reads 1: flagged) | 28.3 | 20.2 | 46.9 | 22.0 | 24.3 |
+
+The P-screen flip is 4.28 kOhm at ff_hot, below the plan's window of about 4.40 to 4.55 kOhm: the parallel
+leg's rppd is 10 % low at that corner's resistor corner, and the leg does not cancel that shift (open in
+signoff/pending). Over 30 fixed-seed mismatch samples at tt and 30 at ss_cold on the tile, no screen case
+was judged wrong (row screen_mismatch; each case judged on its normal and its screen read). The splits of
+those samples at FIRE_B, mean and sigma at tt and at ss_cold (mV): 5 kOhm in P screen +30.1, 5.5 and
++22.1, 6.4; 4 kOhm in P screen -21.7, 5.2 and -21.9, 6.1; 7 kOhm in AP screen -25.7, 4.8 and -31.6, 6.2;
+10 kOhm in AP screen +27.3, 5.2 and +25.0, 6.6; 7 kOhm normal +25.7, 5.1 and +25.9, 6.4; 5 kOhm normal
+-32.7, 4.7 and -32.4, 6.0. The closest sample splits were -9.6 mV (4 kOhm in P screen) and +9.9 mV
+(5 kOhm in P screen), both at ss_cold and both judged right. These sigmas are the splits' own spread at FIRE_B; the StrongARM's offset adds to it.
+
+In P screen FIRE comes about 0.3 ns later (a MIM capacitor joins the replica node), which widens the
+4-to-5 kOhm span at FIRE_B by 12 to 17 %. RD of the P-screen read of the 5 kOhm case then moves 1.71 ns
+after the edge at tt and 2.68 ns at ss_cold (screen bench). The specification's 2.5 ns read delay holds
+normal reads of nominal junctions (row read_delay, 2.19 ns at ss_cold); a tester or the sequencer takes a
+screen read's Q at a later edge.
+
+The rows screen_ap_weak, screen_ap_good, screen_p_weak and screen_p_good hold the specification's cases
+(7 and 10 kOhm antiparallel, 5 and 4 kOhm parallel) at every corner on the extracted core.
+
+Figures of this section: the flip and screen benches of the clean-clone CI run of 1fc5f63 (2026-12-24),
+the sample statistics from that run's 60 screen-bench runs with mismatch. At the six crossing corners,
+outside CI, the 4 kOhm case in P screen keeps only 15.7 mV from its flip at ff_hot_lv and 11.9 mV at
+ss_cold_bcs, whose P-screen flips are 4.33 and 4.25 kOhm ("Crossing corners"; open in signoff/pending).
 
 `rtl/kusl_scan.sv` is the margin-scan sequencer that does this on chip or on a tester's pattern: it walks
 the 16 addresses in the three modes, drives A and SCR_* on CLK's falling edge, takes each read's Q at the
@@ -150,36 +200,45 @@ the extracted core at tt, made by its own command (`python3 -m model`, the sign-
 - The converter's law at FIRE_B's fall, V(DEC) - V(REF) = V0 + K [f(R_cell) - f(R_ref)] with
   f(R) = R (1 - e^(-a/R)), each leg's RC charge curve up to a firing time that does not depend on the cell
   (derived in the docstring of `model/law.py`), fitted on reads at 4.47, 5, 7 and 8.4 kOhm and 5.71 kOhm
-  +-200 Ohm: K = 87.6 uA, a = 7.11 kOhm, V0 = -5.06 mV, 0.02 mV rms. At 4 and 10 kOhm, which the fit never
-  sees, it predicts 70.3 and 84.5 mV against the transistors' 70.4 and 84.6 mV: 0.19 % (row
-  model_margin_agreement, at most 15 %). A linear law would miss by 27.4 %.
+  +-200 Ohm, each read after a lead-in read: K = 92.8 uA, a = 6.79 kOhm, V0 = -10.2 mV (the reference's
+  trim included), 0.02 mV rms. At 4 and 10 kOhm, which the fit never sees, it predicts 75.7 and 78.6 mV
+  against the transistors' 75.8 and 78.8 mV: 0.32 % (row model_margin_agreement, at most 15 %). A linear
+  law would miss by 29.6 %.
 - The decision offset of converter and StrongARM together, referred to DEC - REF, over 30 fixed-seed
-  mismatch samples: mean 1.76 mV, sigma 5.1 mV; without mismatch the decision flips at 2.09 mV of split,
-  a normal-mode flip at 5.95 kOhm.
+  mismatch samples, each the flip of a read after a lead-in: mean +0.19 mV, sigma 5.54 mV (row
+  decision_offset_sigma, at most 7.2 mV); without mismatch the decision flips at 0.98 mV of split, a
+  normal-mode flip at 6.09 kOhm, 1.066 R_ref.
 - The latch's input-referred noise, an estimate from .noise at the StrongARM's balanced point
-  (ngspice has no periodic noise analysis): 7.2 mV rms, up from 4.2 mV with the input pair at L 0.26 um
-  (Design failures, "Fourth pass").
+  (ngspice has no periodic noise analysis): 7.8 mV rms.
 - The per-bit read-failure rate over the specification's MTJ spread, the cell and the four reference
-  junctions drawn together (400,000 draws, fixed seed), offset and noise included: 6.50 % (P cells
-  9.32 %, AP cells 3.68 %; row model_fail_rate, stretch, below 10 %). With an ideal comparator the rate
-  is 6.37 %: the junctions' spread sets the floor, not the circuit.
-- The screens under the same spread: the antiparallel screen (flip at 8.73 kOhm) flags 2.3 % of good
-  cells (10 kOhm or more) and passes 0.49 % of weak ones (7 kOhm or less); the parallel screen (flip at
-  4.78 kOhm) flags 1.3 % of good cells (4 kOhm or less) and passes 11.8 % of weak ones (5 kOhm or more),
-  since its flip sits close to the 5 kOhm weak case.
+  junctions drawn together (400,000 draws, fixed seed), offset and noise included: 6.35 % (P cells
+  8.31 %, AP cells 4.39 %; row model_fail_rate, stretch, below 10 %). With an ideal comparator behind the
+  same converter the rate is 6.03 %: the junctions' spread sets the floor, not the circuit.
+- Where the normal-mode flip sits is a design choice. With the same offset spread and noise the model
+  gives 7.27 % with the flip at R_ref and 6.22 % at 1.1 R_ref, near where the junctions' spread puts its
+  lowest rate (the geometric mean of 4 and 10 kOhm is 1.107 R_ref). The flip is placed at about
+  1.07 R_ref, by a 180 Ohm trim in series with the reference junctions: 6.35 %, 0.9 point below R_ref.
+  It stops short of 1.1 R_ref because the 7 kOhm weak antiparallel case must read 1 in normal mode with
+  17 mV to spare at every corner (18.6 mV at sf_hot, its least); the flip at every corner is in
+  "Production screens".
+- The screens under the same spread, on the flips of "Production screens" (model at tt: 8.38 and 4.42
+  kOhm): the antiparallel screen flags 1.5 % of good cells (10 kOhm or more) and passes 2.0 % of weak ones
+  (7 kOhm or less); the parallel screen flags 4.0 % of good cells (4 kOhm or less) and passes 3.2 % of weak
+  ones (5 kOhm or more). A tester that rejects every flagged cell loses those good cells and keeps those
+  weak ones; the two pins are used one at a time (both high is not a use).
 
 ![model law](model_law.png)
 
 Transistor splits at the firing instant (FIRE_B's 50% fall; the model calls it FIRE) against the fitted
 law, fitted points and held-out points apart. This plot and the drift plot below were drawn by
-`make model-plots` on commit 5c64575, the core of the CI run above (2026-12-24).
+`make model-plots` on commit 1fc5f63, the core of the CI run above (2026-12-24).
 
 NBTI: the converter's cross-coupled pair ages asymmetrically when one value is read most of the time.
 In an all-1 read pattern (the asymmetric case of "Reliability analysis of spin transfer torque based
 look up tables under process variations and NBTI aging", section 5.1.2) the pair device that drives
-DEC is stressed 32 % of the cycle at a mean Vsg of 524 mV, the REF-side device 17 % at 519 mV. The model
+DEC is stressed 32 % of the cycle at a mean Vsg of 522 mV, the REF-side device 17 % at 520 mV. The model
 raises the DEC-side device's threshold by a source in series with its gate (0 to 50 mV) and reads the
-failure rate again: 6.2 % at 10 mV, 6.9 % at 20 mV, 8.7 % at 30 mV, 11.5 % at 40 mV and 15.1 % at
+failure rate again: 6.4 % at 10 mV, 7.7 % at 20 mV, 10.2 % at 30 mV, 13.8 % at 40 mV and 18.1 % at
 50 mV, the antiparallel bits the ones that suffer. The drift expected after ten years at 85 °C is
 not given here: section 5.1's model (its eq. 10) takes its constants from another paper that is not at
 hand, and none were assumed; the model computes the drift from such constants when they are given
@@ -188,7 +247,7 @@ hand, and none were assumed; the model computes the drift from such constants wh
 ![failure rate against drift](model_nbti.png)
 
 Figures of this section: the model bench at tt on the extracted core in the clean-clone CI run of
-5c64575 (2026-12-24, 42 ngspice runs, 30 mismatch samples).
+1fc5f63 (2026-12-24, 42 ngspice runs, 30 mismatch samples).
 
 ## Layout
 

@@ -370,3 +370,78 @@ addrmap 440 s, the rest less. None of the long ones needed its length:
   holds it): 81 s instead of about 500 s at tt, wake_ns unchanged at tt (3.17 ns) and ss_cold (10.48 ns).
 The spec check of the whole configuration then took 8,700 s of run time (a local run of 2026-12-24), and
 the clean-clone CI run of 5c64575 took 22 min 35 s on 8 cores, 1,084 s of it the tile's spec check.
+
+## Fifth pass: the decision's flip and the screens
+
+Figures in this section come from `signoff sim signoff/kusl.toml flip` (and readall, screen, core) runs of
+2026-12-24 on the extracted core, and from scratch copies of the flip bench's run folder in which the
+reference legs, the trim or the replica were changed in the extracted netlist (named so below).
+
+**The normal-mode flip sat where the layout had put it.** On the core of the read-path redraw the decision
+flipped at 5.90 kOhm at tt (1.03 R_ref, the flip bench, read after a lead-in), set by V0 (-5 mV, the
+converter's, trees' and wiring's own imbalance) and the StrongARM's +1 mV; no element sized it. The model
+gives a per-bit failure rate over the MTJ spread of 7.2 % with the flip at R_ref and 6.2 % at 1.08 R_ref,
+lowest near 1.10 to 1.12 R_ref (the geometric mean of 4 and 10 kOhm is 1.107 R_ref). Fix: a 180 Ohm rppd
+trim (w 2 um, l 1.1 um) in series with the reference junctions in every mode; the flip is 6.05 to 6.19 kOhm
+(1.06 to 1.08 R_ref) over the corners. Not 1.1 R_ref: with a 255 Ohm trim (scratch) the 7 kOhm weak
+antiparallel case in normal mode came within 17.5 mV of the flip at sf_hot (the review's U2).
+
+**A first read from the operating point flips higher than a read after a read.** On the core before the
+trim, single reads from the settled precharge state flipped at 5,956 Ohm at tt, reads after a 10 ns lead-in
+read at 5,902 Ohm and after a 6 ns lead-in at 5,897 Ohm (scratch copies of the flip deck). Holding the
+power-up clear released by a nodeset moved nothing, so the read's history, not CLR, makes the 54 Ohm. Fix:
+every flip is read after a lead-in read (the flip bench at the 10 ns clock, the model at 6 ns, which saves
+0.3 of its time).
+
+**The screens' legs were sized for a flip at R_ref.** Before, the AP screen flipped at 8.64 kOhm and the P
+screen at 4.74 kOhm at tt (flip bench); the 5 kOhm case in P screen lay 9.5 mV from the flip. Fix: the
+series leg 10.5 to 8.7 um and the parallel leg 5 x 8 to 5 x 6.1 um: 8.39 and 4.43 kOhm at tt.
+
+**The P screen's 4 to 5 kOhm span was too narrow for 17 mV on each side.** It was 36.3 mV at fs_cold and
+36.7 mV at sf_hot (screen bench before), so even a flip centred at each corner kept about 18 mV, and the
+parallel leg's rppd moves the centre by 2 to 4 mV over the resistor corners. Attempts on scratch copies:
+a source 3 um wider in P screen only widened the span by 2 %; a 2 um by 0.5 um MOS capacitor switched
+onto the replica node REP in P screen widened it by 9 % at ss_cold but 26 % at ff_hot, where the flip
+then sat 21 mV off centre (the gate's inversion charge follows Vth); capacitors switched at their source
+and drain (NMOS or PMOS) slowed the normal-mode reads as well. Fix: a 2.6 um square MIM capacitor joined
+to REP by a 0.5 um NMOS switch gated by SCR_P (drawn by a helper): the span widens by 12 to 17 %, the
+least distance of a screen case from its flip is 18.4 mV (4 kOhm, fs_cold). FIRE comes later in P
+screen; the screen bench prints the P-screen read's RD delay.
+
+**The switch's junction on REP slowed FIRE in normal mode too.** REP's wire rose from 4.27 to 4.81 fF,
+and FIRE_B fell 1.381 ns after the edge at ss_cold, over its 1.35 ns budget (readall). Fix: the replica's
+MOS capacitor from 1.5 to 1.2 um (1.3 um gave 1.355 ns): 1.343 ns, read delay 2.19 ns at ss_cold. The
+trim then went from 204 to 180 Ohm, as the earlier FIRE had brought the 7 kOhm case in normal mode to
+18.2 mV from the flip at sf_hot: 18.5 mV.
+
+**The P-screen capacitor's node floated in normal mode, and the DC operating point failed.** With SCR_P
+low, the node between the switch and the MIM had no DC path; the frontend bench's operating point with
+CLK held high (AP screen, 8.4 kOhm) failed at ss_cold (gmin and source stepping both failed) in the CI
+run of 3019360, and the rows converter_loop_gain, loop_gain_read_state and reference_balance had no value
+there. A 1 GOhm resistor from that node to VSS in a scratch copy of the run let it converge. Fix (drawn
+by a helper): an inverter on SCR_P and a 0.5 um NMOS that holds the node at VSS while SCR_P is low; REP's
+wire grew by 0.06 fF.
+
+**The P-screen flip leaves its window at ff_hot.** 4.28 kOhm, under the plan's "about 4.40 to 4.55 kOhm at
+every corner": ff_hot takes the kit's res bcs, which lowers the parallel rppd by 10 %, and no resistor of
+this kit moves the other way at that corner. Not fixed; open in signoff/pending (p_screen_window). The 4
+kOhm case keeps 20.0 mV from the flip there.
+
+**The decision bench and the model measured the same offset twice.** Both ran 30 fixed-seed flip searches
+of the same core at tt. The row decision_offset_sigma now takes the model's sigma, and the decision bench
+is gone (CI time). The screen bench runs at 20 ps steps: every split within 0.04 mV of 10 ps steps, the
+flags equal (signoff sim screen --samples 0 at tt).
+
+**At the crossing corners the P screen's 4 kOhm case comes too close to its flip.** `make crossings` on the
+extracted core (2026-12-24, outside CI; "Crossing corners") met every row but screen_cases_from_flip:
+the 4 kOhm case in P screen kept 15.7 mV from the flip at ff_hot_lv and 11.9 mV at ss_cold_bcs, whose
+P-screen flips are 4.33 and 4.25 kOhm. Both corners take res bcs, where the parallel rppd leg is low, as
+at ff_hot; the 4-to-5 kOhm span there is 44.4 and 45.3 mV, as wide as at the locked corners, so the flip's
+place, not the span, makes the miss. The cause is the one of the
+window miss above; not fixed, open in signoff/pending (p_screen_window). In the same run two reads of the
+flip search at ss_cold_bcs, within 0.5 mV of the flip, had not resolved 2 ns after FIRE_B's fall
+(undecided_reads); the flip is found all the same, since the search only needs the sign.
+
+**The crossing run's latch bench printed nothing.** benches/crossings.toml listed the latch bench without
+its post script, so the bench ran and no figure came back; its row had no value at any corner. Fix: the
+post script named as in signoff/kusl.toml; the latch met its row at all six crossing corners.
