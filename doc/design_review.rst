@@ -204,7 +204,7 @@ run that shows the fix now. Rows R and A name the CI run of 2026-12-22 on the sc
        flip at R_ref (screen flips 4.89 and 9.05 kOhm at tt, model).
      - High
      - The screen legs sized through the actual decision, read after a lead-in: the series leg 8.7 um and
-       the parallel leg 5 x 6.1 um, so the AP screen flips at 8.39 kOhm and the P screen at 4.43 kOhm at tt
+       the parallel leg 5 x 6.1 um, so the AP screen flips at 8.39 kOhm and the P screen at 4.42 kOhm at tt
        (flip bench); a count of wrong screen decisions over 30 fixed-seed samples at tt and at ss_cold.
      - Row screen_mismatch: no wrong decision in 30 samples at tt nor in 30 at ss_cold; row
        screen_cases_from_flip: each screen case 18.4 mV (4 kOhm, fs_cold) or more from its flip at every

@@ -425,7 +425,7 @@ wire grew by 0.06 fF.
 **The P-screen flip leaves its window at ff_hot.** 4.28 kOhm, under the plan's "about 4.40 to 4.55 kOhm at
 every corner": ff_hot takes the kit's res bcs, which lowers the parallel rppd by 10 %, and no resistor of
 this kit moves the other way at that corner. Not fixed; open in signoff/pending (p_screen_window). The 4
-kOhm case keeps 20.0 mV from the flip there.
+kOhm case keeps 19.7 mV from the flip there (flip bench, clean-clone CI run of 1fc5f63).
 
 **The decision bench and the model measured the same offset twice.** Both ran 30 fixed-seed flip searches
 of the same core at tt. The row decision_offset_sigma now takes the model's sigma, and the decision bench
