@@ -72,6 +72,11 @@ with their reasons, in `signoff/pending`. `python3 doc/results.py VALUES.csv` wr
 
 Figures: the clean-clone CI runs of commit 1fc5f63 on 2026-12-24 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml`; two runs, equal figures; 23 min 44 s on 8 cores for the one run alone), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 66.0 mV (fs_cold) to 94.1 mV (ff_hot), core_v0 -8.7 to -11.7 mV and core_v0_paths -4.4 to -7.5 mV in the same run; every sign-off item of both configurations met.
 
+standby_current is the current from VDD alone, asleep at ff_hot with CLK low and the bias sink off; the standby bench
+drives SLEEP from an ideal source and does not count its current. While SLEEP is high the SLEEP pin also carries the
+gate leakage of the clamp's delay capacitor (MSLPC, the 3 x 2 um NMOS capacitor on SLEEPD in kusl_isrc, which holds
+the full supply across its oxide), and that figure does not count it.
+
 ## Use
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, Icarus Verilog, Yosys and
@@ -140,7 +145,7 @@ from its extracted layout. The tile's pins are VDD VSS SLEEP IBIAS CLK A3..A0 SC
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | SLEEP | in | 1 shuts the header: VDDG collapses, RD and Q are not valid |
 | IBIAS | bias | the system sinks 10 uA from it while awake, 0 in sleep |
-| CLK | in | read clock, tclk = 10 ns; held low in sleep |
+| CLK | in | read clock, tclk = 10 ns; held low in sleep. read_delay and the RD times below are measured from CLK's 50 % point with CLK driven through 200 Ohm from a 100 ps ramp onto the tile's 15 fF wire estimate; slower clock edges lengthen the read delay, and at ss_cold a slow enough edge takes it past 2.5 ns |
 | A3..A0 | in | address; change only while CLK is low, at least 2 ns before the rising edge |
 | SCR_AP | in | 1 raises the reference: the read flips at about 8.4 kOhm (antiparallel screen) |
 | SCR_P | in | 1 lowers the reference: the read flips at about 4.4 kOhm (parallel screen); FIRE comes later in this mode |
@@ -148,7 +153,15 @@ from its extracted layout. The tile's pins are VDD VSS SLEEP IBIAS CLK A3..A0 SC
 | Q | out | RD registered on the next rising edge |
 
 After SLEEP falls, CLR holds RD at 0 until the first read fires, and the first rising edge may come
-1.5 ns after release at tt and ff_hot, 2.5 ns at fs_cold, 3 ns at sf_hot and 6.5 ns at ss_cold (the wake bench's grid; wake_time in the results for every corner). A cell reads 1 in normal mode above
+1.5 ns after release at tt and ff_hot, 2.5 ns at fs_cold, 3 ns at sf_hot and 6.5 ns at ss_cold (the wake bench's grid; wake_time in the results for every corner).
+Those first edges were found under the wake bench's conditions: VDD up and SLEEP high for 12 ns before release,
+IBIAS sunk by an ideal source that reaches 10 uA 0.1 ns after release with nothing else on the net, RD loaded by
+the tile's own flip-flop alone, and CLK as in the table. With a shorter sleep, a sink that turns on more slowly,
+capacitance on the IBIAS line, a heavier load on RD or slower CLK edges, the first read at those edges still gives
+the right bit, but RD can come later than 2.5 ns after the edge and DEC - REF can split by less than 50 mV at
+FIRE_B's fall.
+
+A cell reads 1 in normal mode above
 about 6.1 kOhm, 1.07 times the 5.71 kOhm of the reference junctions: a 180 Ohm trim in series with them
 places the flip there by design (see the datasheet's "Production screens" and "Read-error model").
 In antiparallel-screen mode a cell that reads 0 is marginal, and in parallel-screen mode a cell that reads 1 is.

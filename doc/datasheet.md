@@ -18,7 +18,7 @@ project's list of open items (`signoff/pending`).
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| SLEEP | in | 1 opens the header power gate: VDDG collapses; RD and Q are not valid |
+| SLEEP | in | 1 opens the header power gate: VDDG collapses; RD and Q are not valid. While high, the pin carries the gate leakage of the clamp's delay capacitor, which standby_current does not count |
 | IBIAS | bias | the system sinks 10 uA from it while awake, 0 in sleep |
 | CLK | in | read clock, 10 ns period, 50 % duty; held low in sleep |
 | A3..A0 | in | cell address; change only while CLK is low, at least 2 ns before the rising edge |
@@ -37,6 +37,7 @@ Both screen pins high is not a use: the tile then reads against about 5.5 kOhm (
 | temperature | -40 to 85 °C |
 | bias sink on IBIAS | 10 uA while awake |
 | read clock | 10 ns, 50 % duty |
+| CLK edge behind read_delay | driven through 200 Ohm from a 100 ps ramp onto the tile's 15 fF wire estimate; read_delay counts from CLK's 50 % point at the pin. Slower clock edges lengthen the read delay, and at ss_cold a slow enough edge takes it past 2.5 ns |
 | corners signed off | tt (1.2 V, 27 °C), ss_cold (1.08 V, -40 °C, wcs passives), ff_hot (1.32 V, 85 °C, bcs passives), sf_hot (1.08 V, 85 °C), fs_cold (1.08 V, -40 °C) |
 
 ## Read cycle
@@ -76,22 +77,29 @@ The curves cross zero near 6 kOhm, below the normal-mode flip by the decision's 
 ```
 SLEEP    ‾‾‾‾‾‾‾‾\___________________________________
 VDDG     ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ (header on, rises within 1 ns)
-VBP      ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ (clamped about 1 ns past release, then settles from below)
+VBP      ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ (clamped about 1 ns past release, then rises and settles)
 CLK      ______________________/‾‾‾‾‾\_____/‾‾‾‾‾\___ (first edge T after release)
 RD       ____ 0 (CLR) ______________X=================  (first read's bit)
          |<------ wake_ns = T_min + first read's RD delay ------>|
 ```
 
 While the tile sleeps, the header is off and every node of the core collapses. When SLEEP falls, CLR
-holds RD at 0 until the first read fires, VBP is held at VSS for about 1 ns and then settles from
-below, and the first rising edge may come at T_min after release: the earliest point of a 0.5 ns grid
+holds RD at 0 until the first read fires, VBP is held at VSS for about 1 ns and then rises and settles,
+and the first rising edge may come at T_min after release: the earliest point of a 0.5 ns grid
 at which the first read of an antiparallel and of a parallel cell gives what every read gives (the right
 bit within 2.5 ns of the edge, |DEC - REF| of 50 mV at FIRE_B's fall), with the next two grid points right too.
 At tt the first edge may come 1.5 ns after release and the bit is at RD 3.11 ns after release; at
-ff_hot 2.44 ns, at fs_cold 4.93 ns, at sf_hot 5.38 ns and at ss_cold 8.97 ns (wake bench in the
-clean-clone CI run of 2026-12-24). At ss_cold the first edge must wait 6.5 ns: VBP settles from below
-after its clamp is released, so the first reads fire late and their RD comes more than 2.5 ns after
-the edge until then.
+ff_hot 2.44 ns, at fs_cold 4.93 ns, at sf_hot 5.38 ns and at ss_cold 8.98 ns (wake bench in the
+clean-clone CI run of 2026-12-24). At ss_cold the first edge must wait 6.5 ns: once its clamp lets go,
+VBP rises past its settled level and comes back down from above, so the first reads fire late and their
+RD comes more than 2.5 ns after the edge until then.
+
+These T_min hold under the wake bench's conditions: VDD up and SLEEP high for 12 ns before release, IBIAS
+sunk by an ideal source that reaches 10 uA 0.1 ns after release with nothing else on the net, RD loaded
+by the tile's own flip-flop alone, and CLK driven through 200 Ohm from 100 ps ramps. With a shorter
+sleep, a sink that turns on more slowly, capacitance on the IBIAS line, a heavier load on RD or slower
+CLK edges, the first read at T_min still gives the right bit, but RD can come later than 2.5 ns after
+the edge and DEC - REF can split by less than 50 mV at FIRE_B's fall.
 
 ## Results
 
@@ -132,6 +140,12 @@ the edge until then.
 | reference_balance | ≥ -5 and ≤ 5 | fF | -1.351 | -2.653 | -0.9644 | -2.39 | -1.885 | extracted | met |
 
 Figures: the clean-clone CI runs of commit 1fc5f63 on 2026-12-24 (`.ci/run` with an empty HOME, `signoff run signoff/kusl.toml` and `signoff run signoff/kusl_core.toml`; two runs, equal figures; 23 min 44 s on 8 cores for the one run alone), from its spec/values.csv through `doc/results.py`; wake_time from the same run's wake bench. core_margin (signoff/kusl_core.toml): 66.0 mV (fs_cold) to 94.1 mV (ff_hot), core_v0 -8.7 to -11.7 mV and core_v0_paths -4.4 to -7.5 mV in the same run; every sign-off item of both configurations met.
+
+standby_current is the current from VDD alone, asleep at ff_hot with CLK low and the bias sink off; the
+standby bench drives SLEEP from an ideal source and does not count its current. While SLEEP is high the
+SLEEP pin also carries the gate leakage of the clamp's delay capacitor (MSLPC, the 3 x 2 um NMOS
+capacitor on SLEEPD in kusl_isrc, which holds the full supply across its oxide), and that figure does not
+count it.
 
 ## Production screens
 
