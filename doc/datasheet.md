@@ -96,7 +96,7 @@ RD comes more than 2.5 ns after the edge until then.
 
 These T_min hold under the wake bench's conditions: VDD up and SLEEP high for 12 ns before release, IBIAS
 sunk by an ideal source that reaches 10 uA 0.1 ns after release with nothing else on the net, RD loaded
-by the tile's own flip-flop alone, and CLK driven through 200 Ohm from 100 ps ramps. With a shorter
+by the tile's own flip-flop alone, and the CLK edge of "Operating conditions". With a shorter
 sleep, a sink that turns on more slowly, capacitance on the IBIAS line, a heavier load on RD or slower
 CLK edges, the first read at T_min still gives the right bit, but RD can come later than 2.5 ns after
 the edge and DEC - REF can split by less than 50 mV at FIRE_B's fall.
