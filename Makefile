@@ -7,7 +7,7 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/kusl_core.gds
 CONFIG := signoff/kusl.toml
 CORNER ?= tt
 
-.PHONY: all netlist layout wirecap picture crossings curves model-plots sim-% signoff test unit clean
+.PHONY: all netlist layout widespace wirecap picture crossings curves model-plots sim-% signoff test unit clean
 
 all: netlist layout
 
@@ -34,6 +34,11 @@ build/layout/%.gds: layout/%.tcl layout/kusl_layout.tcl
 	python3 layout/extblock.py $@
 
 build/layout/kusl_core.gds: $(CELLS:%=build/layout/%.gds)
+
+# The kit's rules on space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f), on every drawn cell and the core:
+# neither the sign-off's DRC nor the kit's KLayout deck marks these on this layout
+widespace: layout
+	python3 layout/widespace.py $(LAYOUTS)
 
 # Wire capacitance of the read path's fast nets on the extracted core, against the floorplan's budgets
 wirecap: layout
@@ -70,8 +75,8 @@ signoff: netlist layout
 unit:
 	python3 -m pytest -q tests
 
-# The project's test: unit tests, then the whole sign-off, whose last line is its verdict.
-test: netlist layout unit
+# The project's test: unit tests, the space beside wide lines, then the whole sign-off, whose last line is its verdict.
+test: netlist layout unit widespace
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run signoff/kusl_core.toml

@@ -317,9 +317,10 @@ lassign $col(NRL,0) x1 y1 x2 y2
 mrect metal2 [expr {$s_xp - 0.05}] $yA_n [expr {$x2 + 0.05}] [expr {$yA_n + 0.26}] 1
 # XN's bar widened over the rail
 # Elsewhere XP carries more wire to the supplies and FIRE_B reaches INP more than INN, about 3 mV of threshold together.
-# The bar reaches 0.21 um from the rail and 14.25 um across (0.14 fF more on XN, about 7 mV per fF at tt): set when the input
-# pair at L 0.13 um had moved the threshold about 1 mV up, and kept at L 0.16 um, where the threshold is +0.66 mV at tt.
-kusl::rect metal2 [mx [expr {$x2 + 0.05}]] 0.71 14.25 [expr {$yA_p + 0.26}]
+# The bar stands 0.24 um from the rail, the kit's space beside the wide rail (M2.e), and runs to the cell's edge
+# (0.14 fF more on XN, about 7 mV per fF at tt): set when the input pair at L 0.13 um had moved the threshold about
+# 1 mV up; with the pair at L 0.16 um the threshold is +0.74 mV at tt (offset bench without mismatch, 2026-12-25).
+kusl::rect metal2 [mx [expr {$x2 + 0.05}]] 0.74 $width [expr {$yA_p + 0.26}]
 
 # Bars
 pairbar OUTP OUTN $yA_p $yA_n [list $s_outp]

@@ -95,8 +95,8 @@ Build the netlists and the drawn core (GDS in `build/layout/`), and draw its pic
     make layout
     make picture
 
-Pass the tests (unit tests, then the whole sign-off of the drawn core and of the tile over every
-corner, as CI runs it):
+Pass the tests (unit tests, the space beside wide metal lines on the drawn cells, then the whole
+sign-off of the drawn core and of the tile over every corner, as CI runs it):
 
     make test
 
@@ -239,7 +239,10 @@ are interdigitated rows with a dummy at each end; the SR latch's set and reset g
 shifted, so OUTP and OUTN see alike loads. The dummy tree repeats the real tree's top levels. DEC and
 REF run 1.64 um apart from the trees straight down over the converter to the StrongARM's inputs.
 `signoff run signoff/kusl_core.toml` checks DRC and LVS of every leaf and of the core, and runs the core
-bench on the extracted core at the five corners.
+bench on the extracted core at the five corners. Its DRC gives no marker for the kit's rules on space
+beside wide metal lines (M1.e and M1.f, Mn.e and Mn.f for Metal2 to Metal5), and neither does the
+kit's KLayout deck with its full rule set on this layout, so `make widespace` (part of `make test`) checks them on
+every leaf and the core with `layout/widespace.py` and fails on any marker.
 
 ## Documents
 

@@ -269,7 +269,8 @@ Figures of this section: the model bench at tt on the extracted core in the clea
 
 The drawn core (five blocks, no MTJs) is 65.8 x 60.6 um (3,986 um2), drawn in Magic Tcl from the kit's
 device generators (`layout/`), DRC clean and LVS matched for each leaf and the core
-(`signoff run signoff/kusl_core.toml`). It is floorplanned along the read path: the trees at the top
+(`signoff run signoff/kusl_core.toml`), with no marker of the kit's rules on space beside wide metal
+lines, which that DRC leaves out (`make widespace`). It is floorplanned along the read path: the trees at the top
 with the junctions' Metal5 pads along their top edge (BL0..BL15, RT), the current source, converter and
 reference legs below them (SL and RB pads at the legs' top edge), and the timing block, StrongARM and SR
 latch abutting in the bottom row, with RD at the right edge. The StrongARM's input pair and cross pairs
